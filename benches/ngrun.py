@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------------------
+# ngrun.py   channel stimulus, ngspice runs and log reading
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+from measure import MeasureError
+
+FLO = 1.96e9
+TLO = 1 / FLO
+TCHOP = 16 * TLO
+RF_EMF = 10e-3
+ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                   r"no such command|unable to open|too (few|many) parameters")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class Setting:
+    """The corner, sample and files that signoff hands to a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.root = pathlib.Path.cwd()
+
+    def top(self, title):
+        return "\n".join([f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          f'.include "{self.root / "circuits" / "tia.sp"}"', f'.include "{self.root / "circuits" / "channel.sp"}"', ""])
+
+
+def run(setting, name, deck):
+    """Run one deck in the bench folder; any ngspice error raises. Returns the log text."""
+    path = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    # stdbuf keeps ngspice's notes on stderr from landing inside a printed line
+    with open(log, "w") as out, open(log.with_suffix(".err"), "w") as err:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=setting.folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + log.with_suffix(".err").read_text(errors="replace")
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if done.returncode or errors:
+        raise MeasureError(f"ngspice failed in {name}: {errors[0] if errors else f'exit code {done.returncode}'} (see {log})")
+    return text
+
+
+def values(text):
+    """{name: float} of 'name = number' lines; a name printed twice keeps its last value."""
+    found = {}
+    for name, word in VALUE.findall(text):
+        try:
+            found[name.lower()] = float(word.rstrip(","))
+        except ValueError:
+            continue
+    return found
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the log lacks {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# ==============================================================================
+# Channel stimulus
+# ==============================================================================
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise MeasureError(f"trim code {code} is out of range")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strobes=(), swaps=(), loads=True):
+    """Bench sources around the channel: supply, IBIAS, LO, chopper, RF, trim code, comparator controls, loads.
+
+    strobes are CMPCLK rising times; swaps are (time, level) steps of SWAP.
+    """
+    vdd = setting.vdd
+    lines = [f"Vdd   VDD   0     {vdd}",
+             "* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
+             "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
+    if lo == "run":
+        width = TLO / 2 - 40e-12
+        lines += ["* LO, 1960 MHz, 40 ps edges, 50 ohm; LOP rises through mid-level at t = 0",
+                  f"Vlop  LOPS  0     pulse(0 {vdd} -20p 40p 40p {width:.6e} {TLO:.6e})",
+                  f"Vlon  LONS  0     pulse({vdd} 0 -20p 40p 40p {width:.6e} {TLO:.6e})"]
+    else:
+        lines += ["* LO held, LOP high", f"Vlop  LOPS  0     {vdd}", "Vlon  LONS  0     0"]
+    lines += ["Rlop  LOPS  LOP   50", "Rlon  LONS  LON   50"]
+    if chop == "run":
+        width = TCHOP / 2 - 100e-12
+        lines += ["* chopper, LO/16, 100 ps edges, 100 ohm, edges centred on LO edges",
+                  f"Vchp  CHPS  0     pulse(0 {vdd} -50p 100p 100p {width:.6e} {TCHOP:.6e})",
+                  f"Vchn  CHNS  0     pulse({vdd} 0 -50p 100p 100p {width:.6e} {TCHOP:.6e})"]
+    else:
+        lines += ["* chopper held, CHP high", f"Vchp  CHPS  0     {vdd}", "Vchn  CHNS  0     0"]
+    lines += ["Rchp  CHPS  CHP   100", "Rchn  CHNS  CHN   100"]
+    lines += ["* RF source, 100 ohm differential, EMF peak split between the sides",
+              f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {phase})",
+              f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {phase})",
+              "Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
+    lines += ["* trim code"] + [f"Vt{bit}   T{bit}    0     {level * vdd}" for bit, level in enumerate(code_bits(code))]
+    lines += ["* comparator strobe and swap, 100 ps edges, 100 ohm"]
+    lines.append(f"Vclk  CLKS  0     {pwl_pulses(strobes, vdd, 6e-9)}")
+    lines.append(f"Vswp  SWPS  0     {pwl_steps(swaps, vdd)}")
+    lines += ["Rclk  CLKS  CMPCLK 100", "Rswp  SWPS  SWAP  100"]
+    if loads:
+        lines += ["* next stage and logic input", "Clp   OUTP  0     1p", "Cln   OUTN  0     1p", "Cq    CMPQ  0     10f"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl_pulses(rises, vdd, width, edge=100e-12):
+    if not rises:
+        return "0"
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd}", f"{rise + edge + width:.6e} {vdd}", f"{rise + 2 * edge + width:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pwl_steps(steps, vdd, edge=100e-12):
+    if not steps:
+        return "0"
+    points, level = ["0 0"], 0
+    for when, new in steps:
+        points += [f"{when:.6e} {level * vdd}", f"{when + edge:.6e} {new * vdd}"]
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+CHANNEL = ("Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS VDD 0 channel\n")

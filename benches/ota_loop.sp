@@ -1,0 +1,40 @@
+* ota_loop.sp   TIA loop gain by double injection, quads held
+.include ../circuits/tia.sp
+.include ../circuits/channel.sp
+.include held.sp
+
+* break between the OTA outputs (AOP/AON) and the feedback side (OUTP/OUTN)
+Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
++ AOP AON LCM LCM OCM OCM VDD 0 channel_open
+Vinp  OUTP  AOP   dc 0 ac 0
+Vinn  OUTN  AON   dc 0 ac 0
+Iinp  0     OUTP  dc 0 ac 0
+Iinn  0     OUTN  dc 0 ac 0
+
+.control
+op
+
+* voltage injection
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
+alter vinn acphase = 180
+ac dec 20 10 1g
+let tv = -(v(aop) - v(aon))/(v(outp) - v(outn))
+let gain = (v(aop) - v(aon))/(v(xdut.op) - v(xdut.on))
+let mag_gain = mag(gain)
+meas ac ota_gain_vv find mag_gain at=10
+wrdata tia_tv.dat tv
+wrdata gain.dat gain
+
+* current injection
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter iinp acmag = 0.5
+alter iinn acmag = 0.5
+alter iinn acphase = 180
+ac dec 20 10 1g
+let ix = i(vinp) - i(vinn)
+let ti = ix/(1 - ix)
+wrdata tia_ti.dat ti
+.endc
+.end

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# startup_post.py   settling time and final common mode after power-up
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import measure
+from measure import MeasureError
+
+NODES = ["cm_in", "cm_out", "vcm", "load_cmg", "ota_cmg"]
+TARGET = 0.63
+BAND = 10e-3
+CM_TOLERANCE = 30e-3
+CHOP_PERIOD = 16 / 1.96e9
+
+
+def read_columns(path, names):
+    """wrdata of several vectors: time and value pairs, one pair a vector."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} was not written")
+    times, columns = [], {name: [] for name in names}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * len(names):
+            raise MeasureError(f"{path.name} line {number}: {len(words)} columns, expected {2 * len(names)}")
+        try:
+            numbers = list(map(float, words))
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number") from None
+        times.append(numbers[0])
+        for index, name in enumerate(names):
+            columns[name].append(numbers[2 * index + 1])
+    if len(times) < 3:
+        raise MeasureError(f"{path.name} holds too few points")
+    return times, columns
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise MeasureError("SIGNOFF_VDD is unset")
+    target = TARGET * float(vdd)
+    times, columns = read_columns(folder / "startup.dat", NODES)
+    error = max(abs(measure.final_mean(times, columns[name], CHOP_PERIOD) - target) for name in ("cm_in", "cm_out"))
+    print(f"cm_error_mv = {error * 1e3:.3f}")
+    if error > CM_TOLERANCE:
+        raise MeasureError(f"the channel came up {error * 1e3:.0f} mV away from 0.63 VDD, so it is not settled at all")
+    print(f"settle_us = {measure.settle_time(times, columns, BAND, CHOP_PERIOD) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        sys.exit(1)

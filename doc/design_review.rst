@@ -1,0 +1,126 @@
+=======================================
+north-chop design review of the plan
+=======================================
+
+1 Findings and their coverage
+=============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and reported only faults that they could
+show. The table below keeps each finding with its severity, the fix that the
+architecture now carries, and the test or run that covers it. Test names are
+pytest functions in ``tests/``; bench names are benches of
+``signoff/northchop.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A 32 uA ladder gives a 2.2 mV step at tt, so trim_step fails at every
+       corner.
+     - serious
+     - Ladder of 22 uA (unit R about 20 kohm). The step is 2 Rf I_ref / 64.
+     - ``offset`` prints ``formula_step_mv`` from the .op (ladder current and
+       Rf) beside the measured ``lsb_mv``, and the project row
+       ``step_formula`` holds them within 5%.
+   * - R2
+     - Referring held-quad noise at 100 kHz through inoise puts the gate-bias
+       resistor and the coupling capacitor in the signal path (28.6 nV/rtHz and
+       worse).
+     - serious
+     - The RF side comes from a .noise near the LO frequency, referred through
+       its own transfer and folded by pi/2. inoise is never used.
+     - ``test_source_term_reads_two_nanovolts``,
+       ``test_rf_side_is_referred_through_its_own_transfer`` and
+       ``test_gate_bias_resistor_barely_moves_the_estimate``; ``conversion``
+       prints ``noise_source_nv``.
+   * - R3
+     - A static estimate counts the pair's full 1/f noise (15 to 18 nV/rtHz).
+     - serious
+     - Each term is scaled by its own factor. The pair's flicker keeps only the
+       leak set by the LO duty error.
+     - ``conversion`` prints each term at each corner;
+       ``test_baseband_is_referred_through_the_conversion_gain``,
+       ``test_switching_pair_known_answer`` and ``test_total_is_root_sum_square``.
+   * - R4
+     - Two measured codes hide a larger adjacent step.
+     - serious
+     - Each sample sweeps all 64 codes at DC on one netlist and seed, then runs
+       two transients.
+     - ``offset`` (step_mv, predicted_after_mv beside after_mv);
+       ``test_planted_carry_step_reads_as_one_and_a_half_lsb``. The planted
+       mis-sized leg is not built yet (signoff/pending).
+   * - R5
+     - Switches at the ladder side see 1.14 to 0.73 V sources, so the 31 to 32
+       carry is 1.35 LSB.
+     - serious
+     - Every leg is switched at the OP/ON end.
+     - The 64-code sweep of ``offset`` at every corner and sample.
+   * - R6
+     - An NMOS second stage leaves the input pair no VDS at ff_hot.
+     - serious
+     - PMOS common-source second stage.
+     - ``headroom`` at every corner and both temperature ends, and
+       ``ota_loop`` at ff_hot.
+   * - R7
+     - The SAR strobes before the channel has settled.
+     - serious
+     - The SAR waits 1024 CHP cycles. Start-up runs with the chopper running.
+     - ``startup`` at every corner and temperature end. The RTL hold-off case
+       comes with the logic (signoff/pending).
+   * - R8
+     - A plain load CMFB loop has about 2 degrees of margin.
+     - serious
+     - 90% fixed and 10% controlled sources, a degenerated CMFB amplifier and
+       a cap_cmim on the controlled gates.
+     - ``cm_loops`` at every corner and temperature end.
+   * - R9
+     - The mixer quad enters triode at ff_hot.
+     - minor
+     - Accepted; its margin is printed.
+     - ``headroom`` prints ``hr_quad_mv`` at every corner.
+   * - R10
+     - The CPU estimate rested on an unmeasured ngspice rate.
+     - minor
+     - Each channel transient has a fixed length and step ceiling.
+     - ``conversion`` prints ``tran_points`` and ``tran_cpu_s``.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification found two more cases. Both
+held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - No row checked the comparator's decision sense or its swap. A miswired
+       swap leaves the comparator offset in the mean code, and an inverted
+       CMPQ runs the search to an end of the range.
+     - serious
+     - CMPQ is 1 for OUTP above OUTN at SWAP = 0 and inverted at SWAP = 1.
+       The comparator's offset therefore reverses with SWAP.
+     - Project rows ``comparator_sense`` and ``comparator_swap_reverses``
+       (bench ``comparator``, every corner and five samples) and
+       ``channel_decisions`` (bench ``conversion``).
+   * - S2
+     - The start-up bench passed a channel that latched in a wrong
+       common-mode state, because its nodes still settled to their own wrong
+       values.
+     - serious
+     - The start-up bench refuses to report settle_us unless the final OP/ON
+       and OUTP/OUTN common modes lie within 30 mV of 0.63 VDD.
+     - Project row ``startup_common_mode`` (bench ``startup``).
