@@ -34,7 +34,7 @@ PAIR = re.compile(r"^n\.xdut\.xch\.xmix\.xmg\w*\.", re.I)
 def transient(setting, phase):
     deck = setting.top(f"conversion transient, RF phase {phase}")
     deck += ngrun.stimulus(setting, phase=phase, strobes=STROBES, swaps=[(SWAP_AT, 1)])
-    deck += ngrun.CHANNEL
+    deck += ngrun.channel(setting)
     deck += f"""
 .save v(outp) v(outn) i(vdd) v(cmpq)
 .control
@@ -62,7 +62,7 @@ rusage traniter tranpoints trantime
 def held_quads(setting, title):
     deck = setting.top(title)
     deck += ngrun.stimulus(setting, lo="held", chop="held")
-    deck += ngrun.CHANNEL
+    deck += ngrun.channel(setting)
     return deck
 
 

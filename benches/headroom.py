@@ -62,7 +62,7 @@ def main():
     if not found:
         raise MeasureError("no MOS device found below the channel")
 
-    deck = setting.top("headroom in each quad state") + ngrun.stimulus(setting, lo="held", chop="held") + ngrun.CHANNEL
+    deck = setting.top("headroom in each quad state") + ngrun.stimulus(setting, lo="held", chop="held") + ngrun.channel(setting)
     lines = []
     vdd = setting.vdd
     for lo, chop in STATES:

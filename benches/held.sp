@@ -34,6 +34,9 @@ Vt5   T5    0     {vdd}
 Vclk  CMPCLK 0    0
 Vswp  SWAP  0     0
 
+* common-mode guess for the operating point; the TIA also has a latched state near VSS
+.nodeset v(outp)={0.63*vdd} v(outn)={0.63*vdd} v(xdut.op)={0.63*vdd} v(xdut.on)={0.63*vdd} v(xdut.vcm)={0.63*vdd}
+
 * next stage and logic input
 Clp   OUTP  0     1p
 Cln   OUTN  0     1p

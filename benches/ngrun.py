@@ -12,6 +12,9 @@ from measure import MeasureError
 FLO = 1.96e9
 TLO = 1 / FLO
 TCHOP = 16 * TLO
+# first LO and chopper mid-level crossing; the sources start at their first
+# level, so an operating point sees both quads held (LON and CHN high)
+EDGE = 50e-12
 RF_EMF = 10e-3
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|too (few|many) parameters")
@@ -89,30 +92,36 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
     strobes are CMPCLK rising times; swaps are (time, level) steps of SWAP.
     """
     vdd = setting.vdd
+    # phase 0 puts the RF peak in the middle of the LOP-high half period
+    rf_phase = phase - 360 * FLO * EDGE
     lines = [f"Vdd   VDD   0     {vdd}",
              "* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
              "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
     if lo == "run":
         width = TLO / 2 - 40e-12
-        lines += ["* LO, 1960 MHz, 40 ps edges, 50 ohm; LOP rises through mid-level at t = 0",
-                  f"Vlop  LOPS  0     pulse(0 {vdd} -20p 40p 40p {width:.6e} {TLO:.6e})",
-                  f"Vlon  LONS  0     pulse({vdd} 0 -20p 40p 40p {width:.6e} {TLO:.6e})"]
+        lines += ["* LO, 1960 MHz, 40 ps edges, 50 ohm; LOP rises through mid-level at EDGE",
+                  f"Vlop  LOPS  0     pulse(0 {vdd} {EDGE - 20e-12:.6e} 40p 40p {width:.6e} {TLO:.6e})",
+                  f"Vlon  LONS  0     pulse({vdd} 0 {EDGE - 20e-12:.6e} 40p 40p {width:.6e} {TLO:.6e})"]
     else:
         lines += ["* LO held, LOP high", f"Vlop  LOPS  0     {vdd}", "Vlon  LONS  0     0"]
     lines += ["Rlop  LOPS  LOP   50", "Rlon  LONS  LON   50"]
     if chop == "run":
         width = TCHOP / 2 - 100e-12
         lines += ["* chopper, LO/16, 100 ps edges, 100 ohm, edges centred on LO edges",
-                  f"Vchp  CHPS  0     pulse(0 {vdd} -50p 100p 100p {width:.6e} {TCHOP:.6e})",
-                  f"Vchn  CHNS  0     pulse({vdd} 0 -50p 100p 100p {width:.6e} {TCHOP:.6e})"]
+                  f"Vchp  CHPS  0     pulse(0 {vdd} {EDGE - 50e-12:.6e} 100p 100p {width:.6e} {TCHOP:.6e})",
+                  f"Vchn  CHNS  0     pulse({vdd} 0 {EDGE - 50e-12:.6e} 100p 100p {width:.6e} {TCHOP:.6e})"]
     else:
         lines += ["* chopper held, CHP high", f"Vchp  CHPS  0     {vdd}", "Vchn  CHNS  0     0"]
     lines += ["Rchp  CHPS  CHP   100", "Rchn  CHNS  CHN   100"]
     lines += ["* RF source, 100 ohm differential, EMF peak split between the sides",
-              f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {phase})",
-              f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {phase})",
+              f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
+              f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
               "Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
-    lines += ["* trim code"] + [f"Vt{bit}   T{bit}    0     {level * vdd}" for bit, level in enumerate(code_bits(code))]
+    code_bits(code)
+    lines += ["* trim code: one source, decoded to the six bits, so a DC sweep of Vcode walks the codes",
+              f"Vcode CODE  0     dc {code}"]
+    lines += [f"Bt{bit}   T{bit}    0     V = {vdd} * (floor(v(code) / {2 ** bit} + 1e-3) - 2 * floor(v(code) / {2 ** (bit + 1)} + 1e-3))"
+              for bit in range(6)]
     lines += ["* comparator strobe and swap, 100 ps edges, 100 ohm"]
     lines.append(f"Vclk  CLKS  0     {pwl_pulses(strobes, vdd, 6e-9)}")
     lines.append(f"Vswp  SWPS  0     {pwl_steps(swaps, vdd)}")
@@ -141,4 +150,13 @@ def pwl_steps(steps, vdd, edge=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-CHANNEL = ("Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS VDD 0 channel\n")
+def channel(setting):
+    """The channel instance, with its common-mode nodes guessed at 0.63 VDD.
+
+    Without the guess the operating point fails Newton and gmin stepping and
+    takes source stepping, because the TIA also has a latched state near VSS.
+    """
+    level = 0.63 * setting.vdd
+    nodes = ["outp", "outn", "xdut.xch.op", "xdut.xch.on", "xdut.xch.vcm"]
+    return ("Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS VDD 0 channel\n"
+            + ".nodeset " + " ".join(f"v({node})={level:.4f}" for node in nodes) + "\n")

@@ -29,23 +29,32 @@ def netlist(setting):
     """
     deck = setting.top(f"offset, sample {setting.seed or 'nominal'}")
     deck += ngrun.stimulus(setting, rf=0, code=START_CODE)
-    deck += ngrun.CHANNEL
+    deck += ngrun.channel(setting)
     return deck + ".save v(outp) v(outn)\n"
 
 
-def alter_code(code, vdd):
-    return "\n".join(f"alter vt{bit} dc = {level * vdd}" for bit, level in enumerate(ngrun.code_bits(code)))
-
-
 def code_table(setting, circuit):
-    lines = ["op", "let held_start = v(outp) - v(outn)",
-             "let ladder_ua = (abs(@n.xdut.xch.xtrim.xrs4.nr1[ibody]) + abs(@n.xdut.xch.xtrim.xra5.nr1[ibody])) * 1e6",
-             "let rf_ohm = (@n.xdut.xch.xtia.xrfp.nr1[r_ac] + @n.xdut.xch.xtia.xrfn.nr1[r_ac]) / 2",
-             "print held_start ladder_ua rf_ohm"]
-    for code in range(64):
-        lines += [alter_code(code, setting.vdd), "op", "let row = v(outp) - v(outn)", f"echo \"code {code} $&row\""]
-    text = ngrun.run(setting, "table", circuit + ".control\n" + "\n".join(lines) + "\n.endc\n")
-    rows = {int(code): float(value) for code, value in re.findall(r"(?m)^code (\d+) (\S+)\s*$", text)}
+    """Output offset at every code with both quads held, one DC sweep from the operating point at code 32."""
+    control = """
+.control
+op
+let held_start = v(outp) - v(outn)
+let ladder_ua = (abs(@n.xdut.xch.xtrim.xrs4.nr1[ibody]) + abs(@n.xdut.xch.xtrim.xra5.nr1[ibody])) * 1e6
+let rf_ohm = (@n.xdut.xch.xtia.xrfp.nr1[r_ac] + @n.xdut.xch.xtia.xrfn.nr1[r_ac]) / 2
+print held_start ladder_ua rf_ohm
+dc vcode 0 63 1
+let row = v(outp) - v(outn)
+wrdata table.dat row
+.endc
+"""
+    text = ngrun.run(setting, "table", circuit + control)
+    rows = {}
+    for line in (setting.folder / "table.dat").read_text().split("\n"):
+        words = line.split()
+        if words:
+            if len(words) != 2:
+                raise MeasureError(f"table.dat holds a line of {len(words)} columns")
+            rows[round(float(words[0]))] = float(words[1])
     if sorted(rows) != list(range(64)):
         raise MeasureError(f"the code table has {len(rows)} of 64 codes")
     start, ladder, rf_ohm = ngrun.need(ngrun.values(text), "held_start", "ladder_ua", "rf_ohm")
@@ -58,7 +67,7 @@ def settled_offset(setting, circuit, code, name):
 op
 let held_start = v(outp) - v(outn)
 print held_start
-{alter_code(code, setting.vdd)}
+alter vcode dc = {code}
 tran 1p {STOP} 0 {STEP_CEILING}
 let vod = v(outp) - v(outn)
 meas tran out_first avg vod from={WINDOW[0]} to={MIDDLE}

@@ -14,8 +14,8 @@ Vlop  LOPS  0     pwl(0 0 {tramp} {vdd})
 Vlon  LONS  0     0
 Rlop  LOPS  LOP   50
 Rlon  LONS  LON   50
-Vchp  CHPS  0     pulse(0 {vdd} -50p 100p 100p {tchop/2-100p} {tchop})
-Vchn  CHNS  0     pulse({vdd} 0 -50p 100p 100p {tchop/2-100p} {tchop})
+Vchp  CHPS  0     pulse(0 {vdd} 0 100p 100p {tchop/2-100p} {tchop})
+Vchn  CHNS  0     pulse({vdd} 0 0 100p 100p {tchop/2-100p} {tchop})
 Rchp  CHPS  CHP   100
 Rchn  CHNS  CHN   100
 
