@@ -15,12 +15,13 @@ from ngrun import RF_EMF, TCHOP
 # Run plan
 # ==============================================================================
 
-# whole chopper periods, far enough from the start for the TIA and CM loops
-WINDOW = (37 * TCHOP, 61 * TCHOP)
-MIDDLE = 49 * TCHOP
-STROBES = (0.515e-6, 0.555e-6)
-SWAP_AT = 0.535e-6
-STOP = 0.6e-6
+# whole chopper periods from 0.3 us, by which the 45 ns TIA settling from the
+# held operating point is down to a few uV
+WINDOW = (37 * TCHOP, 49 * TCHOP)
+MIDDLE = 43 * TCHOP
+STROBES = (0.405e-6, 0.445e-6)
+SWAP_AT = 0.425e-6
+STOP = 0.49e-6
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 1e-3
 LO_DUTY_ERROR = 0.02

@@ -11,9 +11,9 @@ import ngrun
 from measure import MeasureError
 from ngrun import TCHOP
 
-WINDOW = (37 * TCHOP, 61 * TCHOP)
-MIDDLE = 49 * TCHOP
-STOP = 0.6e-6
+WINDOW = (37 * TCHOP, 49 * TCHOP)
+MIDDLE = 43 * TCHOP
+STOP = 0.41e-6
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
 START_CODE = 32
