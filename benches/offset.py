@@ -18,6 +18,9 @@ STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
 START_CODE = 32
 SAME_DRAW = 1e-6
+# the swapped offset must mirror the straight one, or the two SAR passes
+# would not cancel the comparator's offset
+REVERSAL = 1.0
 
 
 def netlist(setting):
@@ -103,6 +106,8 @@ def main():
             raise MeasureError(f"the sessions drew different mismatch: held offset {held:g} V against {held_table:g} V")
 
     straight, swapped = comparator_offset(setting)
+    if abs(straight + swapped) > REVERSAL:
+        raise MeasureError(f"the comparator's offset does not reverse with SWAP: {straight:g} mV straight, {swapped:g} mV swapped")
 
     print("note: the trim code is the table entry nearest zero; it does not yet come from the model's SAR")
     print("note: cmp_offset_mv comes from the comparator's own block bench, a separate mismatch draw")

@@ -30,7 +30,7 @@ def read_point(path):
 def check(folder, pending_text):
     """Print the table; return the lines that break the rule without a pending row."""
     table = {(corner, temp): read_point(folder / f"{corner}_temp_{temp}" / "command.log") for corner in CORNERS for temp in TEMPS}
-    print(f"{'corner':10} {'temp':>6} {'stack min':>10} {'quad':>8}   (VDS - VDSAT, mV)")
+    print(f"{'corner':10} {'temp':>6} {'all stacks':>10} {'quad':>8}   (least VDS - VDSAT, mV)")
     for (corner, temp), found in table.items():
         print(f"{corner:10} {temp:>6} {found['hr_min_mv']:10.1f} {found['hr_quad_mv']:8.1f}")
     rule = table[RULE_POINT]
