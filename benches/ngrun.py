@@ -80,12 +80,6 @@ def need(found, *names):
 # Channel stimulus
 # ==============================================================================
 
-def code_bits(code):
-    if not 0 <= code <= 63:
-        raise MeasureError(f"trim code {code} is out of range")
-    return [(code >> bit) & 1 for bit in range(6)]
-
-
 def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strobes=(), swaps=(), loads=True):
     """Bench sources around the channel: supply, IBIAS, LO, chopper, RF, trim code, comparator controls, loads.
 
@@ -117,7 +111,8 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
               f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
               f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
               "Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
-    code_bits(code)
+    if not 0 <= code <= 63:
+        raise MeasureError(f"trim code {code} is out of range")
     lines += ["* trim code: one source, decoded to the six bits, so a DC sweep of Vcode walks the codes",
               f"Vcode CODE  0     dc {code}"]
     lines += [f"Bt{bit}   T{bit}    0     V = {vdd} * (floor(v(code) / {2 ** bit} + 1e-3) - 2 * floor(v(code) / {2 ** (bit + 1)} + 1e-3))"

@@ -18,9 +18,6 @@ STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
 START_CODE = 32
 SAME_DRAW = 1e-6
-# the swapped offset must mirror the straight one, or the two SAR passes
-# would not cancel the comparator's offset
-REVERSAL = 1.0
 
 
 def netlist(setting):
@@ -88,7 +85,7 @@ def comparator_offset(setting):
     body = [line for line in body if not re.match(r"(?i)\s*\.(include|lib|end)\b", line) or re.match(r"(?i)\s*\.endc", line)]
     deck = f'* comparator offset\n.include "{setting.header}"\n.include "{setting.netlist}"\n' + "\n".join(body)
     text = ngrun.run(setting, "comparator", deck)
-    return ngrun.need(ngrun.values(text), "cmp_offset_mv", "cmp_offset_swapped_mv")
+    return ngrun.need(ngrun.values(text), "cmp_offset_mv", "cmp_offset_swapped_mv", "cmp_offset_reverses")
 
 
 def main():
@@ -105,8 +102,9 @@ def main():
         if abs(held - held_table) > SAME_DRAW:
             raise MeasureError(f"the sessions drew different mismatch: held offset {held:g} V against {held_table:g} V")
 
-    straight, swapped = comparator_offset(setting)
-    if abs(straight + swapped) > REVERSAL:
+    # the two SAR passes cancel the comparator's offset only if it reverses
+    straight, swapped, reverses = comparator_offset(setting)
+    if reverses != 1:
         raise MeasureError(f"the comparator's offset does not reverse with SWAP: {straight:g} mV straight, {swapped:g} mV swapped")
 
     print("note: the trim code is the table entry nearest zero; it does not yet come from the model's SAR")

@@ -116,8 +116,8 @@ held for the plan.
      - Project rows ``comparator_sense`` and ``comparator_swap_reverses``
        (bench ``comparator``, every corner and five samples) and
        ``channel_decisions`` (bench ``conversion``). The ``offset`` bench fails
-       when the comparator's swapped offset does not mirror its straight one
-       within 1 mV. The inversion of CMPQ in the swapped pass is part of the
+       when the comparator's block run finds that its offset does not reverse
+       with SWAP. The inversion of CMPQ in the swapped pass is part of the
        SAR logic, which is not built yet (signoff/pending).
    * - S2
      - The start-up bench passed a channel that latched in a wrong
