@@ -30,7 +30,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 headroom:
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot --at temp=-20,85 --out $(BUILD)/headroom
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot --at temp=-20,85 --out $(BUILD)/headroom
 	$(PYTHON) scripts/check_headroom.py $(BUILD)/headroom/spec/values.csv signoff/pending
 
 signoff:

@@ -15,14 +15,16 @@ from ngrun import RF_EMF, TCHOP
 # Run plan
 # ==============================================================================
 
-# whole chopper periods from 0.3 us, by which the 45 ns TIA settling from the
-# held operating point is down to a few uV
-WINDOW = (37 * TCHOP, 49 * TCHOP)
-MIDDLE = 43 * TCHOP
-STROBES = (0.405e-6, 0.445e-6)
-SWAP_AT = 0.425e-6
-STOP = 0.49e-6
-STEP_CEILING = 10e-12
+# Both RF phases in one transient. The run starts near the running offset
+# (ngrun.settled_start), phase 0 settles from the 0.14 V signal step by
+# 34 chopper periods, and phase 180 from the 0.28 V flip 38 periods after
+# the flip; both leave about 0.3 mV, which is 0.01 dB of gain.
+WINDOWS = {0: (34 * TCHOP, 40 * TCHOP), 180: (83 * TCHOP, 89 * TCHOP)}
+FLIP = 725 / ngrun.FLO
+STROBES = {0: (330e-9, 360e-9), 180: (730e-9, 760e-9)}
+SWAPS = [(345e-9, 1), (368e-9, 0), (745e-9, 1)]
+STOP = 0.772e-6
+STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 1e-3
 LO_DUTY_ERROR = 0.02
 KELVIN_OFFSET = 273.15
@@ -32,32 +34,35 @@ RF_SIDE = re.compile(r"^(rrf[pn]|n\.xdut\.xch\.xmix\.(xcc|xrg|xmg|xmt|xmr)\w*\.)
 PAIR = re.compile(r"^n\.xdut\.xch\.xmix\.xmg\w*\.", re.I)
 
 
-def transient(setting, phase):
-    deck = setting.top(f"conversion transient, RF phase {phase}")
-    deck += ngrun.stimulus(setting, phase=phase, strobes=STROBES, swaps=[(SWAP_AT, 1)])
+def transient(setting):
+    deck = setting.top("conversion transient, RF phase 0 then 180")
+    strobes = STROBES[0] + STROBES[180]
+    deck += ngrun.stimulus(setting, strobes=strobes, swaps=SWAPS, flip=FLIP)
     deck += ngrun.channel(setting)
-    deck += f"""
-.save v(outp) v(outn) i(vdd) v(cmpq)
-.control
-tran 1p {STOP} 0 {STEP_CEILING}
-let vod = v(outp) - v(outn)
-meas tran out_first avg vod from={WINDOW[0]} to={MIDDLE}
-meas tran out_second avg vod from={MIDDLE} to={WINDOW[1]}
-meas tran idd avg i(vdd) from={WINDOW[0]} to={WINDOW[1]}
-meas tran q_straight find v(cmpq) at={STROBES[0] + 10e-9}
-meas tran q_swapped find v(cmpq) at={STROBES[1] + 10e-9}
-rusage traniter tranpoints trantime
-.endc
-"""
-    text = ngrun.run(setting, f"tran_{phase}", deck)
+    measures = []
+    for phase, (start, end) in WINDOWS.items():
+        middle = (start + end) / 2
+        measures += [f"meas tran out_first_{phase} avg vod from={start:.6e} to={middle:.6e}",
+                     f"meas tran out_second_{phase} avg vod from={middle:.6e} to={end:.6e}",
+                     f"meas tran idd_{phase} avg i(vdd) from={start:.6e} to={end:.6e}",
+                     f"meas tran q_straight_{phase} find v(cmpq) at={STROBES[phase][0] + 10e-9:.6e}",
+                     f"meas tran q_swapped_{phase} find v(cmpq) at={STROBES[phase][1] + 10e-9:.6e}"]
+    deck += "\n.save v(outp) v(outn) i(vdd) v(cmpq)\n.control\n" + ngrun.settled_start(setting)
+    deck += f"tran 1p {STOP:.6e} 0 {STEP_CEILING:.3e}\nlet vod = v(outp) - v(outn)\n"
+    deck += "\n".join(measures) + "\nrusage traniter tranpoints trantime\n.endc\n"
+    text = ngrun.run(setting, "tran", deck)
     found = ngrun.values(text)
-    first, second, idd, straight, swapped = ngrun.need(found, "out_first", "out_second", "idd", "q_straight", "q_swapped")
     points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"(?im)^\s*Transient analysis time\s*=\s*(\S+)", text)
     if not points or not seconds:
         raise MeasureError("the transient log lacks its step count or CPU time")
-    return {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd, "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2),
-            "cpu": float(seconds[1]), "points": int(points[1])}
+    runs = {}
+    for phase in WINDOWS:
+        first, second, idd, straight, swapped = ngrun.need(found, f"out_first_{phase}", f"out_second_{phase}", f"idd_{phase}",
+                                                           f"q_straight_{phase}", f"q_swapped_{phase}")
+        runs[phase] = {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd,
+                       "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2)}
+    return runs, float(seconds[1]), int(points[1])
 
 
 def held_quads(setting, title):
@@ -155,7 +160,7 @@ def main(arguments):
         return noise_only(setting, float(arguments[1]))
     if arguments:
         raise MeasureError(f"unknown arguments {arguments}")
-    runs = {phase: transient(setting, phase) for phase in (0, 180)}
+    runs, cpu, points = transient(setting)
     v0, v180 = runs[0]["out"], runs[180]["out"]
     gain_db = measure.gain_db(v0, v180, RF_EMF)
     gain = 10 ** (gain_db / 20)
@@ -177,8 +182,8 @@ def main(arguments):
     for name, value in terms.items():
         print(f"noise_{name}_nv = {value * 1e9:.4f}")
     print(f"cmp_decisions_ok = {decisions}")
-    print(f"tran_cpu_s = {runs[0]['cpu']:.1f}")
-    print(f"tran_points = {runs[0]['points']}")
+    print(f"tran_cpu_s = {cpu:.1f}")
+    print(f"tran_points = {points}")
 
 
 if __name__ == "__main__":

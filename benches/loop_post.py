@@ -42,13 +42,17 @@ def loop(folder, name):
     return measure.loop_margin(frequencies, [measure.middlebrook(v, i) for v, i in zip(tv, ti)])
 
 
-def main(names):
+def main(arguments):
+    bare = "--bare" in arguments
+    names = [argument for argument in arguments if argument != "--bare"]
     if not names:
         raise MeasureError("name the loops to read, such as tia, or load and ota")
+    if bare and len(names) > 1:
+        raise MeasureError("--bare prints one loop's figures without a prefix, so it takes one name")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ".")
     for name in names:
         crossing, margin = loop(folder, name)
-        prefix = "" if name == "tia" else f"{name}_"
+        prefix = "" if bare or name == "tia" else f"{name}_"
         print(f"{prefix}crossover_mhz = {crossing / 1e6:.4f}")
         print(f"{prefix}phase_margin_deg = {margin:.3f}")
     if "tia" in names:

@@ -69,6 +69,22 @@ def values(text):
     return found
 
 
+def code_table(path, codes=64):
+    """Output offset at every code from a wrdata file of a DC sweep of Vcode."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} was not written")
+    rows = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if words:
+            if len(words) != 2:
+                raise MeasureError(f"{path.name} holds a line of {len(words)} columns")
+            rows[round(float(words[0]))] = float(words[1])
+    if sorted(rows) != list(range(codes)):
+        raise MeasureError(f"the code table has {len(rows)} of {codes} codes")
+    return [rows[code] for code in range(codes)]
+
+
 def need(found, *names):
     missing = [name for name in names if name not in found]
     if missing:
@@ -80,10 +96,12 @@ def need(found, *names):
 # Channel stimulus
 # ==============================================================================
 
-def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strobes=(), swaps=(), loads=True):
+def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strobes=(), swaps=(), loads=True, flip=None):
     """Bench sources around the channel: supply, IBIAS, LO, chopper, RF, trim code, comparator controls, loads.
 
-    strobes are CMPCLK rising times; swaps are (time, level) steps of SWAP.
+    strobes are CMPCLK rising times; swaps are (time, level) steps of SWAP;
+    flip turns the RF phase by 180 degrees at that time, a whole number of
+    RF periods.
     """
     vdd = setting.vdd
     # phase 0 puts the RF peak in the middle of the LOP-high half period
@@ -91,26 +109,35 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
     lines = [f"Vdd   VDD   0     {vdd}",
              "* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
              "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
+    clocks = clock_pulses(setting)
     if lo == "run":
-        width = TLO / 2 - 40e-12
         lines += ["* LO, 1960 MHz, 40 ps edges, 50 ohm; LOP rises through mid-level at EDGE",
-                  f"Vlop  LOPS  0     pulse(0 {vdd} {EDGE - 20e-12:.6e} 40p 40p {width:.6e} {TLO:.6e})",
-                  f"Vlon  LONS  0     pulse({vdd} 0 {EDGE - 20e-12:.6e} 40p 40p {width:.6e} {TLO:.6e})"]
+                  f"Vlop  LOPS  0     pulse({' '.join(clocks['vlop'])})",
+                  f"Vlon  LONS  0     pulse({' '.join(clocks['vlon'])})"]
     else:
         lines += ["* LO held, LOP high", f"Vlop  LOPS  0     {vdd}", "Vlon  LONS  0     0"]
     lines += ["Rlop  LOPS  LOP   50", "Rlon  LONS  LON   50"]
     if chop == "run":
-        width = TCHOP / 2 - 100e-12
         lines += ["* chopper, LO/16, 100 ps edges, 100 ohm, edges centred on LO edges",
-                  f"Vchp  CHPS  0     pulse(0 {vdd} {EDGE - 50e-12:.6e} 100p 100p {width:.6e} {TCHOP:.6e})",
-                  f"Vchn  CHNS  0     pulse({vdd} 0 {EDGE - 50e-12:.6e} 100p 100p {width:.6e} {TCHOP:.6e})"]
+                  f"Vchp  CHPS  0     pulse({' '.join(clocks['vchp'])})",
+                  f"Vchn  CHNS  0     pulse({' '.join(clocks['vchn'])})"]
     else:
         lines += ["* chopper held, CHP high", f"Vchp  CHPS  0     {vdd}", "Vchn  CHNS  0     0"]
     lines += ["Rchp  CHPS  CHP   100", "Rchn  CHNS  CHN   100"]
-    lines += ["* RF source, 100 ohm differential, EMF peak split between the sides",
-              f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
-              f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
-              "Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
+    lines += ["* RF source, 100 ohm differential, EMF peak split between the sides"]
+    if flip is None:
+        lines += [f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
+                  f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})"]
+    else:
+        if abs(flip * FLO - round(flip * FLO)) > 1e-6:
+            raise MeasureError(f"the RF phase flip at {flip:g} s is not on a whole RF period")
+        # a second sine of twice the amplitude from the flip on; before it,
+        # it adds a DC that the mixer's coupling capacitors block
+        lines += [f"Vrfp  RFPX  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
+                  f"Vrfn  RFNX  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
+                  f"Vflp  RFPS  RFPX  sin(0 {-rf:.6e} {FLO:.6e} {flip:.9e} 0 {rf_phase:.4f})",
+                  f"Vfln  RFNS  RFNX  sin(0 {rf:.6e} {FLO:.6e} {flip:.9e} 0 {rf_phase:.4f})"]
+    lines += ["Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
     if not 0 <= code <= 63:
         raise MeasureError(f"trim code {code} is out of range")
     lines += ["* trim code: one source, decoded to the six bits, so a DC sweep of Vcode walks the codes",
@@ -123,6 +150,51 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
     lines += ["Rclk  CLKS  CMPCLK 100", "Rswp  SWPS  SWAP  100"]
     if loads:
         lines += ["* next stage and logic input", "Clp   OUTP  0     1p", "Cln   OUTN  0     1p", "Cq    CMPQ  0     10f"]
+    if lo == "run" and chop == "run":
+        lines += ["* start aid, zero from 100 ps on; settled_start sets its first value",
+                  "Istart xdut.xch.op xdut.xch.on pwl(0 0 100p 0)"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_pulses(setting):
+    """Pulse words of the LO and chopper sources; each pair starts with LON and CHN high."""
+    vdd = setting.vdd
+    lo = [f"{EDGE - 20e-12:.6e}", "40p", "40p", f"{TLO / 2 - 40e-12:.6e}", f"{TLO:.6e}"]
+    chop = [f"{EDGE - 50e-12:.6e}", "100p", "100p", f"{TCHOP / 2 - 100e-12:.6e}", f"{TCHOP:.6e}"]
+    return {"vlop": ["0", f"{vdd}"] + lo, "vlon": [f"{vdd}", "0"] + lo,
+            "vchp": ["0", f"{vdd}"] + chop, "vchn": [f"{vdd}", "0"] + chop}
+
+
+def settled_start(setting):
+    """Control lines that start the next transient near its running offset.
+
+    The held-quad offset carries the load and pair mismatch that the running
+    quads average away (about 55 mV held against 2 mV running in one typical
+    sample). The mean of the four held states is close to the running value,
+    so Istart is set to put the operating point there. It falls to zero in
+    the first 100 ps, while the quads start.
+    """
+    clocks = clock_pulses(setting)
+
+    def hold(names, swapped):
+        lines = []
+        for name in names:
+            words = list(clocks[name])
+            if swapped:
+                words[0], words[1] = words[1], words[0]
+            lines.append(f"alter @{name}[pulse] = [ {' '.join(words)} ]")
+        return lines
+
+    lines = ["* start near the running offset", "alter @istart[pwl] = [ 0 0 100p 0 ]"]
+    steps = [[], hold(["vlop", "vlon"], True), hold(["vchp", "vchn"], True), hold(["vlop", "vlon"], False)]
+    for number, change in enumerate(steps, 1):
+        lines += change + ["op", "let held = v(outp) - v(outn)", f"set held_{number} = $&held"]
+    lines += hold(["vchp", "vchn"], False)
+    lines += ["alter @istart[pwl] = [ 0 1e-6 100p 0 ]", "op",
+              "let ohm_per_amp = (v(outp) - v(outn) - $held_1) / 1e-6",
+              "let start_amps = (($held_1 + $held_2 + $held_3 + $held_4) / 4 - $held_1) / ohm_per_amp",
+              "print start_amps",
+              "alter @istart[pwl] = [ 0 $&start_amps 100p 0 ]"]
     return "\n".join(lines) + "\n"
 
 

@@ -43,7 +43,8 @@ Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
 .save v(xdut.op) v(xdut.on) v(outp) v(outn) v(xdut.vcm) v(lcm) v(ocm) v(vdd)
 
 .control
-tran 1p 6u 0 100p
+* no step ceiling below 1 ns; the chopper edges are breakpoints of their own
+tran 1p 4u 0 1n
 let cm_in = (v(xdut.op) + v(xdut.on))/2
 let cm_out = (v(outp) + v(outn))/2
 let vcm = v(xdut.vcm)

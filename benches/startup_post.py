@@ -15,6 +15,8 @@ TARGET = 0.63
 BAND = 10e-3
 CM_TOLERANCE = 30e-3
 CHOP_PERIOD = 16 / 1.96e9
+RAMP_END = 1e-6
+SETTLED_RECORD = 1e-6
 
 
 def read_columns(path, names):
@@ -51,7 +53,14 @@ def main():
     print(f"cm_error_mv = {error * 1e3:.3f}")
     if error > CM_TOLERANCE:
         raise MeasureError(f"the channel came up {error * 1e3:.0f} mV away from 0.63 VDD, so it is not settled at all")
-    print(f"settle_us = {measure.settle_time(times, columns, BAND, CHOP_PERIOD) * 1e6:.4f}")
+    settle = measure.settle_time(times, columns, BAND, CHOP_PERIOD)
+    if times[-1] - times[0] - settle < SETTLED_RECORD:
+        raise MeasureError(f"settled only {settle * 1e6:.2f} us into a {(times[-1] - times[0]) * 1e6:.2f} us record, "
+                           f"which leaves less than {SETTLED_RECORD * 1e6:.1f} us to show it stays settled")
+    final = measure.final_mean(times, columns["cm_in"], CHOP_PERIOD)
+    excursion = max(abs(value - final) for time, value in zip(times, columns["cm_in"]) if time >= RAMP_END)
+    print(f"cm_excursion_mv = {excursion * 1e3:.2f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -28,9 +28,11 @@ XMS1  D1    PG    VDD   VDD  sg13_lv_pmos w=200u l=1u    ng=20
 XMS2  D2    PG    VDD   VDD  sg13_lv_pmos w=200u l=1u    ng=20
 
 * controlled parts, 0.06 to 0.16 mA over the corners
-* W 60u so that CMG sits at mid-supply and delivers 1.2 mA fully on at ss_cold
-XMC1  D1    CMG   VDD   VDD  sg13_lv_pmos w=60u  l=1u    ng=6
-XMC2  D2    CMG   VDD   VDD  sg13_lv_pmos w=60u  l=1u    ng=6
+* W 120u for a low VSG: CMG is also the CMFB amplifier's output, and at ss,
+* 1.14 V, 85 C a 60u device left XMA2 in triode and the OTA's CM loop
+* positive
+XMC1  D1    CMG   VDD   VDD  sg13_lv_pmos w=120u l=1u    ng=12
+XMC2  D2    CMG   VDD   VDD  sg13_lv_pmos w=120u l=1u    ng=12
 
 * ==============================================================================
 * Chopper quad
@@ -53,35 +55,32 @@ XRS1  OP    SENSE VSS   rppd w=0.5u l=100u b=0
 XRS2  ON    SENSE VSS   rppd w=0.5u l=100u b=0
 
 * split tails, 0.1 mA each
-XMT1  T1    VB    VSS   VSS  sg13_lv_nmos w=80u  l=2u    ng=40
-XMT2  T2    VB    VSS   VSS  sg13_lv_nmos w=80u  l=2u    ng=40
+* 4 um fingers so that both tails fit one layout row
+XMT1  T1    VB    VSS   VSS  sg13_lv_nmos w=80u  l=2u    ng=20
+XMT2  T2    VB    VSS   VSS  sg13_lv_nmos w=80u  l=2u    ng=20
 
-* degenerated pair, Gm about 0.09 mS
-* RD about 30 kohm sets Gm, gm of each device is about 1.2 mS
+* degenerated pair, Gm about 0.045 mS
+* RD about 60 kohm sets Gm, gm of each device is about 1.2 mS; it scales
+* with the controlled sources' gm to hold the crossover near 1.4 MHz
 * L 4u for output resistance: the loop's DC gain holds OP/ON against the OTA's
 * own common-mode path through Rf
-XMA1  MA    SENSE T1    VSS  sg13_lv_nmos w=80u  l=4u    ng=16
-XMA2  CMO   VCM   T2    VSS  sg13_lv_nmos w=80u  l=4u    ng=16
-XRD   T1    T2    VSS   rppd w=0.5u l=56u b=0
+* 10 um fingers for a one-row common centroid
+XMA1  MA    SENSE T1    VSS  sg13_lv_nmos w=80u  l=4u    ng=8
+XMA2  CMO   VCM   T2    VSS  sg13_lv_nmos w=80u  l=4u    ng=8
+XRD   T1    T2    VSS   rppd w=0.5u l=115u b=0
 
 * mirror load
 * same current density as the controlled parts, so MA and CMO sit at the same
 * level at tt and the systematic offset stays small
-XML1  MA    MA    VDD   VDD  sg13_lv_pmos w=216u l=4u    ng=24
-XML2  CMO   MA    VDD   VDD  sg13_lv_pmos w=216u l=4u    ng=24
+* 18 um fingers, so the mirror is one row as wide as the gate capacitor
+XML1  MA    MA    VDD   VDD  sg13_lv_pmos w=216u l=4u    ng=12
+XML2  CMO   MA    VDD   VDD  sg13_lv_pmos w=216u l=4u    ng=12
 
 * dominant pole, 16 pF, crossover near 1.4 MHz
-XCG   CMG   VDD   cap_cmim w=104u l=104u
-
-* ==============================================================================
-* Estimated wire loads, to be removed when the block is drawn
-* ==============================================================================
-
-CW1   D1    VSS   20f
-CW2   D2    VSS   20f
-CW3   OP    VSS   50f
-CW4   ON    VSS   50f
-CW5   SENSE VSS   10f
-CW6   CMG   VSS   20f
+* four units, because MIM.g allows at most 5625 um2 a device
+XCG1  CMG   VDD   cap_cmim w=52u  l=52u
+XCG2  CMG   VDD   cap_cmim w=52u  l=52u
+XCG3  CMG   VDD   cap_cmim w=52u  l=52u
+XCG4  CMG   VDD   cap_cmim w=52u  l=52u
 
 .ends chop_load

@@ -112,16 +112,4 @@ XM13   CMO   CMO   VDD   VDD  sg13_lv_pmos w=40u  l=1u   ng=8
 XM14   CMR   CMR   VDD   VDD  sg13_lv_pmos w=40u  l=1u   ng=8
 XM15   CTAIL VB    VSS   VSS  sg13_lv_nmos w=8u   l=1u   ng=4
 
-* ==============================================================================
-* Estimated wire loads, to be removed when the block is drawn
-* ==============================================================================
-
-CW1    D1    VSS   20f
-CW2    D2    VSS   20f
-CW3    OUTP  VSS   30f
-CW4    OUTN  VSS   30f
-CW5    TAIL  VSS   10f
-CW6    SENSE VSS   10f
-CW7    CMG   VSS   20f
-
 .ends ota
