@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/northchop.toml
+CONFIGS := $(CONFIG) signoff/ota.toml signoff/chop_load.toml
+DRAWN   := ota chop_load
 SIGNOFF := signoff
 PYTHON  := python3
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 BUILD   := build
 
-.PHONY: typ corners test deps unit headroom signoff pending
+.PHONY: typ corners layout pex test deps unit headroom signoff pending
 
 # ==============================================================================
 # Design runs
@@ -18,6 +21,24 @@ typ:
 
 corners:
 	$(SIGNOFF) sim $(CONFIG) conversion offset --out $(BUILD)/corners
+
+# ==============================================================================
+# Drawn core
+# ==============================================================================
+
+layout:
+	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# Magic's netlist holds one device a finger; the channel benches simulate the
+# merged one, which signoff checks against the schematic and Magic's capacitance.
+pex: layout
+	@mkdir -p $(BUILD)/merged
+	@for cell in $(DRAWN); do \
+	    $(SIGNOFF) run signoff/$$cell.toml --only drc,lvs --out $(BUILD)/pex/$$cell || exit 1; \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	    $(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+	@echo "extracted netlists: $(foreach cell,$(DRAWN),$(BUILD)/merged/$(cell).spice)"
 
 # ==============================================================================
 # Tests
@@ -33,13 +54,13 @@ headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot --at temp=-20,85 --out $(BUILD)/headroom
 	$(PYTHON) scripts/check_headroom.py $(BUILD)/headroom/spec/values.csv signoff/pending
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: pex
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 test: unit headroom
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -53,16 +53,15 @@ def transient(setting):
     text = ngrun.run(setting, "tran", deck)
     found = ngrun.values(text)
     points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
-    seconds = re.search(r"(?im)^\s*Transient analysis time\s*=\s*(\S+)", text)
-    if not points or not seconds:
-        raise MeasureError("the transient log lacks its step count or CPU time")
+    if not points:
+        raise MeasureError("the transient log lacks its step count")
     runs = {}
     for phase in WINDOWS:
         first, second, idd, straight, swapped = ngrun.need(found, f"out_first_{phase}", f"out_second_{phase}", f"idd_{phase}",
                                                            f"q_straight_{phase}", f"q_swapped_{phase}")
         runs[phase] = {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd,
                        "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2)}
-    return runs, float(seconds[1]), int(points[1])
+    return runs, ngrun.transient_seconds(text), int(points[1])
 
 
 def held_quads(setting, title):

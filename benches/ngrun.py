@@ -69,6 +69,14 @@ def values(text):
     return found
 
 
+def transient_seconds(text):
+    """ngspice's own transient CPU time from 'rusage trantime'."""
+    found = re.search(r"(?im)^\s*Transient analysis time\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError("the log lacks the transient analysis time")
+    return float(found[1])
+
+
 def code_table(path, codes=64):
     """Output offset at every code from a wrdata file of a DC sweep of Vcode."""
     if not path.is_file():

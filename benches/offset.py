@@ -41,6 +41,7 @@ def settled_run(setting):
 let vod = v(outp) - v(outn)
 meas tran out_first avg vod from={WINDOW[0]:.6e} to={middle:.6e}
 meas tran out_second avg vod from={middle:.6e} to={WINDOW[1]:.6e}
+rusage trantime
 """)
 
 
@@ -63,7 +64,8 @@ alter vcode dc = {START_CODE}
     found = ngrun.values(text)
     held, ladder, rf_ohm, first, second = ngrun.need(found, "held_start", "ladder_ua", "rf_ohm", "out_first", "out_second")
     table = ngrun.code_table(setting.folder / "table.dat")
-    return table, held, measure.ladder_step(rf_ohm, ladder * 1e-6), measure.settled(first, second, SETTLE_TOLERANCE)
+    return (table, held, measure.ladder_step(rf_ohm, ladder * 1e-6), measure.settled(first, second, SETTLE_TOLERANCE),
+            ngrun.transient_seconds(text))
 
 
 def trimmed(setting, circuit, code):
@@ -77,7 +79,7 @@ alter vcode dc = {code}
 """
     text = ngrun.run(setting, "trimmed", circuit + control)
     held, first, second = ngrun.need(ngrun.values(text), "held_start", "out_first", "out_second")
-    return measure.settled(first, second, SETTLE_TOLERANCE), held
+    return measure.settled(first, second, SETTLE_TOLERANCE), held, ngrun.transient_seconds(text)
 
 
 def comparator_offset(setting):
@@ -92,10 +94,10 @@ def comparator_offset(setting):
 def main():
     setting = ngrun.Setting()
     circuit = netlist(setting)
-    table, held_table, formula_step, before = untrimmed(setting, circuit)
+    table, held_table, formula_step, before, untrimmed_cpu = untrimmed(setting, circuit)
     code = measure.nearest_code(before, table, START_CODE)
     predicted = measure.reachable(before, table, START_CODE)[code]
-    after, held_after = trimmed(setting, circuit, code)
+    after, held_after, trimmed_cpu = trimmed(setting, circuit, code)
     if abs(held_after - held_table) > SAME_DRAW:
         raise MeasureError(f"the sessions drew different mismatch: held offset {held_after:g} V against {held_table:g} V")
 
@@ -120,6 +122,7 @@ def main():
     print(f"span_margin_mv = {measure.span_margin(before, table, START_CODE) * 1e3:.4f}")
     print(f"cmp_offset_mv = {straight:.4f}")
     print(f"cmp_offset_swapped_mv = {swapped:.4f}")
+    print(f"tran_cpu_s = {untrimmed_cpu + trimmed_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -51,5 +51,6 @@ let vcm = v(xdut.vcm)
 let load_cmg = v(lcm)
 let ota_cmg = v(ocm)
 wrdata startup.dat cm_in cm_out vcm load_cmg ota_cmg
+rusage trantime
 .endc
 .end

@@ -9,6 +9,7 @@ import sys
 
 import measure
 from measure import MeasureError
+from ngrun import transient_seconds
 
 NODES = ["cm_in", "cm_out", "vcm", "load_cmg", "ota_cmg"]
 TARGET = 0.63
@@ -61,6 +62,10 @@ def main():
     excursion = max(abs(value - final) for time, value in zip(times, columns["cm_in"]) if time >= RAMP_END)
     print(f"cm_excursion_mv = {excursion * 1e3:.2f}")
     print(f"settle_us = {settle * 1e6:.4f}")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError("run.log, the deck's output, is missing")
+    print(f"tran_cpu_s = {transient_seconds(log.read_text()):.1f}")
 
 
 if __name__ == "__main__":

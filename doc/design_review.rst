@@ -54,8 +54,9 @@ pytest functions in ``tests/``; bench names are benches of
      - Each sample sweeps all 64 codes at DC on one netlist and seed, then runs
        two transients.
      - ``offset`` (step_mv, predicted_after_mv beside after_mv);
-       ``test_planted_carry_step_reads_as_one_and_a_half_lsb``. The planted
-       mis-sized leg is not built yet (signoff/pending).
+       ``test_planted_carry_step_reads_as_one_and_a_half_lsb``; the planted
+       fault ``tests/faults/trim_leg_length.patch`` (one leg unit 57 um long),
+       caught by the project row ``trim_table_step`` of bench ``trim_table``.
    * - R5
      - Switches at the ladder side see 1.14 to 0.73 V sources, so the 31 to 32
        carry is 1.35 LSB.
@@ -127,3 +128,56 @@ held for the plan.
      - The start-up bench refuses to report settle_us unless the final OP/ON
        and OUTP/OUTN common modes lie within 30 mV of 0.63 VDD.
      - Project row ``startup_common_mode`` (bench ``startup``).
+
+3 Cases of the review of the drawn core
+=======================================
+
+The plan for the drawn core and the CPU budget was read against the circuits
+as built. Two of its findings were first checked on this machine: Magic's
+netlist of a two-finger device holds two devices, and the kit's DRC deck
+carries MIM.g.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - Magic extracts every finger as a device (777 in the drawn ota, 234 in
+       chop_load), which would make each channel transient several times
+       slower.
+     - serious
+     - The channel benches simulate the project's own extraction
+       (``extracted``), made by ``scripts/merge_fingers.py`` from Magic's
+       netlist: fingers on the same four nets become one instance with their
+       ng and summed junction areas, and every wiring capacitor is kept.
+     - signoff's LVS and capacitance check of the merged netlists in all
+       three configurations; ``tests/test_merge_fingers.py`` (swapped source
+       and drain fingers); the timed extracted offset and start-up runs in
+       the README.
+   * - C2
+     - The load's 16 pF gate capacitor (104 um square) and Cf (110 um square)
+       break MIM.g, at most 5625 um2 a device.
+     - serious
+     - Four 52 um units for the gate capacitor, in the schematic and the
+       layout, and four 55 um units a side for Cf.
+     - DRC of ``chop_load``; ``cm_loops`` and ``load_loop`` rerun after the
+       change.
+   * - C3
+     - Extraction renumbers devices, so the headroom bench's exemptions by
+       instance name stop matching (the chopper switches read -289 mV at tt).
+     - minor
+     - The headroom bench runs on the schematic (``--schematic``), because a
+       capacitance-only extraction leaves every operating point in place.
+     - ``make test``'s headroom table with the layout keys set.
+   * - C4
+     - A step of up to 1.90 mV at tt would give about 2.13 mV at ff_hot once
+       the carry step's 11 to 13% excess is added.
+     - minor
+     - The step window at tt is 1.34 to 1.68 mV.
+     - ``offset`` and ``trim_table`` print ``step_ratio``, the largest step
+       over the mean step, at every corner and sample.
