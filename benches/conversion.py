@@ -24,7 +24,8 @@ FLIP = 725 / ngrun.FLO
 STROBES = {0: (330e-9, 360e-9), 180: (730e-9, 760e-9)}
 SWAPS = [(345e-9, 1), (368e-9, 0), (745e-9, 1)]
 STOP = 0.772e-6
-STEP_CEILING = 40e-12
+# a 40 ps ceiling moved gain_db by 0.14 dB at tt, because the LO edges are 40 ps
+STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 1e-3
 LO_DUTY_ERROR = 0.02
 KELVIN_OFFSET = 273.15

@@ -12,6 +12,9 @@ TEMPS = ["-20.0", "85.0"]
 RULE_MV = 50.0
 RULE_POINT = ("ss_cold", "-20.0")
 PENDING_KEY = "headroom_ss_cold"
+# the load's CMFB pair once left saturation here, which turned the OTA's
+# common-mode loop positive; every stack must stay saturated at this point
+SATURATED_POINT = ("ss_cold", "85.0")
 
 
 class HeadroomError(Exception):
@@ -33,6 +36,10 @@ def check(folder, pending_text):
     print(f"{'corner':10} {'temp':>6} {'all stacks':>10} {'quad':>8}   (least VDS - VDSAT, mV)")
     for (corner, temp), found in table.items():
         print(f"{corner:10} {temp:>6} {found['hr_min_mv']:10.1f} {found['hr_quad_mv']:8.1f}")
+    hot = table[SATURATED_POINT]
+    out = [f"{name} = {value:.1f} mV" for name, value in hot.items() if name != "hr_quad_mv" and value < 0]
+    if out:
+        return [f"at ss_cold, 85 C: {', '.join(out)}, out of saturation"]
     rule = table[RULE_POINT]
     misses = [f"{name} = {value:.1f} mV" for name, value in rule.items() if name != "hr_quad_mv" and value < RULE_MV]
     listed = re.search(rf"(?m)^{PENDING_KEY}\s+\S", pending_text) is not None

@@ -13,14 +13,14 @@ import check_headroom  # noqa: E402
 from check_headroom import HeadroomError  # noqa: E402
 
 
-def write_points(folder, worst=80.0, quad=60.0, skip=None):
+def write_points(folder, worst=80.0, quad=60.0, skip=None, hot=30.0):
     for corner in check_headroom.CORNERS:
         for temp in check_headroom.TEMPS:
             if (corner, temp) == skip:
                 continue
             point = folder / f"{corner}_temp_{temp}"
             point.mkdir(parents=True)
-            low = worst if (corner, temp) == check_headroom.RULE_POINT else 200.0
+            low = {check_headroom.RULE_POINT: worst, check_headroom.SATURATED_POINT: hot}.get((corner, temp), 200.0)
             (point / "command.log").write_text(f"hr_mixer_mv = {low}\nhr_min_mv = {low}\nhr_quad_mv = {quad}\n")
 
 
@@ -38,6 +38,13 @@ def test_miss_needs_a_pending_row(tmp_path):
 def test_row_for_a_met_rule_must_go(tmp_path):
     write_points(tmp_path)
     assert check_headroom.check(tmp_path, "headroom_ss_cold  mixer tail short\n")
+
+
+def test_hot_stack_out_of_saturation_fails(tmp_path):
+    write_points(tmp_path, hot=-1.5)
+    assert check_headroom.check(tmp_path, "")
+    write_points(tmp_path / "quad", hot=0.5, quad=-80.0)
+    assert check_headroom.check(tmp_path / "quad", "") == []
 
 
 def test_missing_point_fails(tmp_path):
