@@ -9,6 +9,9 @@ SIGNOFF := signoff
 PYTHON  := python3
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 BUILD   := build
+# at most six simulations at once, because simulations that share the cores
+# run slower and the CPU time of a whole run has a budget
+JOBS    := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 .PHONY: typ corners layout pex test deps unit headroom signoff pending
 
@@ -51,11 +54,11 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 headroom:
-	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot --at temp=-20,85 --out $(BUILD)/headroom
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ff_hot --at temp=-20,85 -j $(JOBS) --out $(BUILD)/headroom
 	$(PYTHON) scripts/check_headroom.py $(BUILD)/headroom/spec/values.csv signoff/pending
 
 signoff: pex
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

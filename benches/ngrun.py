@@ -173,14 +173,15 @@ def clock_pulses(setting):
             "vchp": ["0", f"{vdd}"] + chop, "vchn": [f"{vdd}", "0"] + chop}
 
 
-def settled_start(setting):
+def settled_start(setting, residual=0.0):
     """Control lines that start the next transient near its running offset.
 
     The held-quad offset carries the load and pair mismatch that the running
     quads average away (about 55 mV held against 2 mV running in one typical
-    sample). The mean of the four held states is close to the running value,
-    so Istart is set to put the operating point there. It falls to zero in
-    the first 100 ps, while the quads start.
+    sample). The mean of the four held states (printed as held_mean) is close
+    to the running value, so Istart is set to put the operating point there,
+    plus a residual that an earlier run of the same sample measured. It falls
+    to zero in the first 100 ps, while the quads start.
     """
     clocks = clock_pulses(setting)
 
@@ -200,8 +201,9 @@ def settled_start(setting):
     lines += hold(["vchp", "vchn"], False)
     lines += ["alter @istart[pwl] = [ 0 1e-6 100p 0 ]", "op",
               "let ohm_per_amp = (v(outp) - v(outn) - $held_1) / 1e-6",
-              "let start_amps = (($held_1 + $held_2 + $held_3 + $held_4) / 4 - $held_1) / ohm_per_amp",
-              "print start_amps",
+              "let held_mean = ($held_1 + $held_2 + $held_3 + $held_4) / 4",
+              f"let start_amps = (held_mean + {residual:.6e} - $held_1) / ohm_per_amp",
+              "print held_mean start_amps",
               "alter @istart[pwl] = [ 0 $&start_amps 100p 0 ]"]
     return "\n".join(lines) + "\n"
 

@@ -11,10 +11,11 @@ import ngrun
 from measure import MeasureError
 from ngrun import TCHOP
 
-# whole chopper periods; the transient starts near the running offset
-# (ngrun.settled_start), so 18 periods leave about 0.05 mV to settle
-WINDOW = (18 * TCHOP, 24 * TCHOP)
-STOP = 24 * TCHOP + 2e-9
+# Whole chopper periods. The untrimmed run starts near the running offset
+# (ngrun.settled_start) and settles within 0.05 mV by 24 periods in every
+# sample. The trimmed run also takes the residual that the untrimmed run
+# measured, so it starts closer still.
+WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (18 * TCHOP, 24 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3
 START_CODE = 32
@@ -34,13 +35,13 @@ def netlist(setting):
     return text + ".save v(outp) v(outn)\n"
 
 
-def settled_run(setting):
+def settled_run(setting, window, residual=0.0):
     """Control lines of one transient from a near-settled start, ending in its two half-window means."""
-    middle = (WINDOW[0] + WINDOW[1]) / 2
-    return (ngrun.settled_start(setting) + f"""tran 1p {STOP:.6e} 0 {STEP_CEILING:.3e}
+    middle = (window[0] + window[1]) / 2
+    return (ngrun.settled_start(setting, residual) + f"""tran 1p {window[1] + 2e-9:.6e} 0 {STEP_CEILING:.3e}
 let vod = v(outp) - v(outn)
-meas tran out_first avg vod from={WINDOW[0]:.6e} to={middle:.6e}
-meas tran out_second avg vod from={middle:.6e} to={WINDOW[1]:.6e}
+meas tran out_first avg vod from={window[0]:.6e} to={middle:.6e}
+meas tran out_second avg vod from={middle:.6e} to={window[1]:.6e}
 rusage trantime
 """)
 
@@ -58,24 +59,26 @@ dc vcode 0 63 1
 let row = v(outp) - v(outn)
 wrdata table.dat row
 alter vcode dc = {START_CODE}
-{settled_run(setting)}.endc
+{settled_run(setting, WINDOWS["untrimmed"])}.endc
 """
     text = ngrun.run(setting, "untrimmed", circuit + control)
     found = ngrun.values(text)
-    held, ladder, rf_ohm, first, second = ngrun.need(found, "held_start", "ladder_ua", "rf_ohm", "out_first", "out_second")
+    held, ladder, rf_ohm, mean, first, second = ngrun.need(found, "held_start", "ladder_ua", "rf_ohm", "held_mean",
+                                                           "out_first", "out_second")
     table = ngrun.code_table(setting.folder / "table.dat")
-    return (table, held, measure.ladder_step(rf_ohm, ladder * 1e-6), measure.settled(first, second, SETTLE_TOLERANCE),
+    before = measure.settled(first, second, SETTLE_TOLERANCE)
+    return (table, held, measure.ladder_step(rf_ohm, ladder * 1e-6), before, before - mean,
             ngrun.transient_seconds(text))
 
 
-def trimmed(setting, circuit, code):
+def trimmed(setting, circuit, code, residual):
     control = f"""
 .control
 op
 let held_start = v(outp) - v(outn)
 print held_start
 alter vcode dc = {code}
-{settled_run(setting)}.endc
+{settled_run(setting, WINDOWS["trimmed"], residual)}.endc
 """
     text = ngrun.run(setting, "trimmed", circuit + control)
     held, first, second = ngrun.need(ngrun.values(text), "held_start", "out_first", "out_second")
@@ -94,10 +97,10 @@ def comparator_offset(setting):
 def main():
     setting = ngrun.Setting()
     circuit = netlist(setting)
-    table, held_table, formula_step, before, untrimmed_cpu = untrimmed(setting, circuit)
+    table, held_table, formula_step, before, residual, untrimmed_cpu = untrimmed(setting, circuit)
     code = measure.nearest_code(before, table, START_CODE)
     predicted = measure.reachable(before, table, START_CODE)[code]
-    after, held_after, trimmed_cpu = trimmed(setting, circuit, code)
+    after, held_after, trimmed_cpu = trimmed(setting, circuit, code, residual)
     if abs(held_after - held_table) > SAME_DRAW:
         raise MeasureError(f"the sessions drew different mismatch: held offset {held_after:g} V against {held_table:g} V")
 
