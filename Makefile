@@ -13,7 +13,7 @@ BUILD   := build
 # run slower and the CPU time of a whole run has a budget
 JOBS    := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: typ corners layout pex test deps unit headroom signoff pending
+.PHONY: typ corners crossings layout pex test deps unit headroom signoff pending
 
 # ==============================================================================
 # Design runs
@@ -25,6 +25,14 @@ typ:
 corners:
 	$(SIGNOFF) sim $(CONFIG) conversion offset --out $(BUILD)/corners
 
+# block benches at the crossed process, supply and temperature ends, on the
+# schematics and outside CI; start-up runs last because it is the longest
+crossings:
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml headroom ota_loop cm_loops comparator --schematic -j $(JOBS) --out $(BUILD)/crossings/blocks || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml startup --schematic -j $(JOBS) --out $(BUILD)/crossings/startup || status=1; \
+	exit $$status
+
 # ==============================================================================
 # Drawn core
 # ==============================================================================
@@ -34,11 +42,13 @@ layout:
 
 # Magic's netlist holds one device a finger; the channel benches simulate the
 # merged one, which signoff checks against the schematic and Magic's capacitance.
+# Extraction clears the configuration's merged path, which may be stale.
 pex: layout
 	@mkdir -p $(BUILD)/merged
 	@for cell in $(DRAWN); do \
 	    $(SIGNOFF) run signoff/$$cell.toml --only drc,lvs --out $(BUILD)/pex/$$cell || exit 1; \
-	    $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	    rm -f $(BUILD)/merged/$$cell.spice; \
+	    $(SIGNOFF) extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
 	    $(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 	@echo "extracted netlists: $(foreach cell,$(DRAWN),$(BUILD)/merged/$(cell).spice)"

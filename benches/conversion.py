@@ -184,6 +184,7 @@ def main(arguments):
     print(f"cmp_decisions_ok = {decisions}")
     print(f"tran_cpu_s = {cpu:.1f}")
     print(f"tran_points = {points}")
+    print(f"cpu_s = {ngrun.children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 from measure import MeasureError
@@ -67,6 +68,12 @@ def values(text):
         except ValueError:
             continue
     return found
+
+
+def children_cpu():
+    """User plus system CPU seconds of every ngspice run this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def transient_seconds(text):

@@ -126,6 +126,7 @@ def main():
     print(f"cmp_offset_mv = {straight:.4f}")
     print(f"cmp_offset_swapped_mv = {swapped:.4f}")
     print(f"tran_cpu_s = {untrimmed_cpu + trimmed_cpu:.1f}")
+    print(f"cpu_s = {ngrun.children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ wrdata table.dat row
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"step_ratio = {step / lsb:.4f}")
+    print(f"cpu_s = {ngrun.children_cpu():.1f}")
 
 
 if __name__ == "__main__":
