@@ -74,8 +74,8 @@ XRD   T1    T2    VSS   rppd w=0.5u l=115u b=0
 * level at tt and the systematic offset stays small
 * W 324u follows the 120u controlled parts; at 216u MA sat below CMO and
 * XMA1 left saturation with fast NMOS and slow PMOS at 1.14 V and 85 C
-XML1  MA    MA    VDD   VDD  sg13_lv_pmos w=324u l=4u    ng=12
-XML2  CMO   MA    VDD   VDD  sg13_lv_pmos w=324u l=4u    ng=12
+XML1  MA    MA    VDD   VDD  sg13_lv_pmos w=324u l=4u    ng=18
+XML2  CMO   MA    VDD   VDD  sg13_lv_pmos w=324u l=4u    ng=18
 
 * dominant pole, 16 pF, crossover near 1.4 MHz
 * four units, because MIM.g allows at most 5625 um2 a device

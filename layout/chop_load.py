@@ -33,8 +33,8 @@ DEVICES = {
     "XMT2": ("nmos", "T2",  "VB",    "VSS",  80,   2,    20, 2,      "tail",    "up"),
     "XMA1": ("nmos", "MA",  "SENSE", "T1",   80,   4,    8,  2,      "pair",    "up"),
     "XMA2": ("nmos", "CMO", "VCM",   "T2",   80,   4,    8,  2,      "pair",    "down"),
-    "XML1": ("pmos", "MA",  "MA",    "VDD",  324,  4,    12, 2,      "mirror",  "up"),
-    "XML2": ("pmos", "CMO", "MA",    "VDD",  324,  4,    12, 2,      "mirror",  "up"),
+    "XML1": ("pmos", "MA",  "MA",    "VDD",  324,  4,    18, 2,      "mirror",  "up"),
+    "XML2": ("pmos", "CMO", "MA",    "VDD",  324,  4,    18, 2,      "mirror",  "up"),
     "XMS1": ("pmos", "D1",  "PG",    "VDD",  200,  1,    20, 2,      "source",  "up"),
     "XMS2": ("pmos", "D2",  "PG",    "VDD",  200,  1,    20, 2,      "source",  "up"),
     "XMC1": ("pmos", "D1",  "CMG",   "VDD",  120,  1,    12, 2,      "source",  "down"),
@@ -107,7 +107,7 @@ SPLIT = 2.6         # between rows in different wells
 CUT = 0.19          # Via1 and Via2
 CUT_PITCH = 0.48    # arrays over 3 by 3 need 0.29 um of space
 PTAP_SPAN = (-62.5, 50.0)
-NTAP_SPAN = (-55.0, 62.5)
+NTAP_SPAN = (-82.0, 82.0)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
