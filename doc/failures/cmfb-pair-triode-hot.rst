@@ -16,6 +16,10 @@ They are now 120 um wide in place of 60 um, which lowers their VSG and lifts
 CMO. The degeneration resistor XRD grew from 56 to 115 um (about 60 kohm) to
 hold the load loop's crossover near 1.4 MHz against the larger gm.
 
-With the fix the chopped load keeps 10.2 mV at ss, 1.14 V, 85 C (XMA1 now the
-least) and 66.8 mV at ss_cold, and both common-mode loops keep at least
-58.8 degrees at every corner and temperature end (cm_loops, schematic).
+With that change the chopped load kept 10.2 mV at ss, 1.14 V, 85 C, with XMA1
+now the least, because CMO rose above MA, the diode node of the mirror load.
+At fs, 1.14 V and 85 C (make crossings) XMA1 was still 16.6 mV out of
+saturation. The mirror XML1 and XML2 went from 216 to 324 um, which lifts MA
+with CMO. Both common-mode loops keep at least 57.5 degrees at every corner
+and temperature end (cm_loops and load_loop, extracted), and make test's
+headroom check requires every stack to stay saturated at ss_cold and 85 C.
