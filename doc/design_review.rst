@@ -147,7 +147,7 @@ carries MIM.g.
      - Fix
      - Covering test or run
    * - C1
-     - Magic extracts every finger as a device (777 in the drawn ota, 234 in
+     - Magic extracts every finger as a device (777 in the drawn ota, 246 in
        chop_load), which would make each channel transient several times
        slower.
      - serious

@@ -12,7 +12,7 @@ import klayout.db as db
 
 sys.modules["pya"] = db
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -402,7 +402,7 @@ import klayout.lay as lay  # noqa: E402
 
 view = lay.LayoutView()
 view.load_layout(str(GDS))
-view.load_layer_props(KIT + "/tech/sg13g2.lyp")
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 view.save_image(str(PNG), 800, round(800 * top.dbbox().height() / top.dbbox().width()))

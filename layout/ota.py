@@ -12,7 +12,7 @@ import klayout.db as db
 
 sys.modules["pya"] = db
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -425,7 +425,7 @@ def picture(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds))
-    view.load_layer_props(KIT + "/tech/sg13g2.lyp")
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox()
     view.save_image(str(png), 800, int(800 * box.height() / box.width()))
