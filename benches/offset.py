@@ -12,9 +12,10 @@ from measure import MeasureError
 from ngrun import TCHOP
 
 # Whole chopper periods. The untrimmed run starts near the running offset
-# (ngrun.settled_start) and settles within 0.05 mV by 24 periods in every
-# sample. The trimmed run also takes the residual that the untrimmed run
-# measured, so it starts closer still.
+# (ngrun.settled_start); the trimmed run also takes the residual that the
+# untrimmed run measured, so it starts closer still and can end sooner. In one
+# clean CI run the half-window means agreed within 0.06 mV (untrimmed) and
+# 0.02 mV (trimmed) in every sample.
 WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (18 * TCHOP, 24 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3

@@ -125,7 +125,10 @@ run also takes the residual that the untrimmed run measured. The offset
 transients end 0.25 and 0.20 us after their start, against 0.41 us before, and
 the conversion bench runs both RF phases in one 0.77 us transient, against two
 of 0.49 us. Start-up stops at 4 us with a 1 ns step ceiling, against 6 us and
-100 ps; its post refuses a settling time within 1 us of the end.
+100 ps; its post refuses a settling time within 1 us of the end. In the
+clean-clone run of f6300a5 the two half-window means of every untrimmed offset
+run agreed within 0.059 mV and those of every trimmed run within 0.013 mV,
+against the bench's 0.1 mV tolerance.
 
 The checks of the shorter runs are listed below.
 
