@@ -96,13 +96,15 @@ signoff/chop_load.toml, run above).
 
 The whole `.ci/run` of the run above took 18 min 37 s on 8 cores and 105.2
 CPU-minutes (104 min 36 s user, 38 s system), against a budget of 30 minutes
-and 200 CPU-minutes. signoff runs at most six simulations at once. An earlier
-clean-clone run of commit 7b1076b, whose mirror load had 12 fingers, took
-13 min 16 s and 75.2 CPU-minutes with the same number of time points in its
-conversion transients, so the CPU time of one run varies by about a third on
-this machine. The CPU of each bench in the run of 3bd5791 is given below. Command benches print the CPU of all
-their ngspice runs (cpu_s); the start-up deck prints ngspice's transient time
-(tran_cpu_s).
+and 200 CPU-minutes. signoff runs at most six simulations at once. Four
+clean-clone runs of the last commits (7b1076b, 3bd5791, f6300a5 and 634202f)
+took 13 to 20 minutes and 75 to 114 CPU-minutes. The first had its mirror load
+in 12 fingers, and the others differ only in comments, documents and the layout
+scripts' path handling. Their conversion transients took the same number of
+time points within 0.5%, so the CPU time of a run varies by half on this
+machine. The CPU of each bench in the run of 3bd5791 is given below. Command
+benches print the CPU of all their ngspice runs (cpu_s); the start-up deck
+prints ngspice's transient time (tran_cpu_s).
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
