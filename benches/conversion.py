@@ -16,9 +16,10 @@ from ngrun import RF_EMF, TCHOP
 # ==============================================================================
 
 # Both RF phases in one transient. The run starts near the running offset
-# (ngrun.settled_start), phase 0 settles from the 0.14 V signal step by
-# 34 chopper periods, and phase 180 from the 0.28 V flip 38 periods after
-# the flip; both leave about 0.3 mV, which is 0.01 dB of gain.
+# (ngrun.settled_start); phase 0 is read from 34 chopper periods on, after the
+# 0.14 V signal step, and phase 180 from 38 periods after the 0.28 V flip. In a
+# clean CI run the half-window means moved by at most 0.21 mV (ss_cold), and
+# at tt this run read within 0.004 dB of two separate runs.
 WINDOWS = {0: (34 * TCHOP, 40 * TCHOP), 180: (83 * TCHOP, 89 * TCHOP)}
 FLIP = 725 / ngrun.FLO
 STROBES = {0: (330e-9, 360e-9), 180: (730e-9, 760e-9)}
