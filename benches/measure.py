@@ -135,6 +135,15 @@ def largest_step(table):
     return max(abs(later - earlier) for earlier, later in zip(values, values[1:]))
 
 
+def table_steps(table):
+    """(largest adjacent step, mean step from the first code to the last) of a code table."""
+    step = largest_step(table)
+    mean = abs(finite(table[-1], "last code") - finite(table[0], "first code")) / (len(table) - 1)
+    if mean <= 0:
+        raise MeasureError("the code table does not move from its first code to its last")
+    return step, mean
+
+
 def reachable(before, table, start):
     """Offsets reachable from the offset at code start by moving to every other code."""
     before = finite(before, "offset before trim")

@@ -110,8 +110,7 @@ def main():
     if reverses != 1:
         raise MeasureError(f"the comparator's offset does not reverse with SWAP: {straight:g} mV straight, {swapped:g} mV swapped")
 
-    step = measure.largest_step(table)
-    lsb = abs(table[63] - table[0]) / 63
+    step, lsb = measure.table_steps(table)
     print("note: the trim code is the table entry nearest zero; it does not yet come from the model's SAR")
     print("note: cmp_offset_mv comes from the comparator's own block bench, a separate mismatch draw")
     print(f"step_mv = {step * 1e3:.4f}")

@@ -25,8 +25,7 @@ wrdata table.dat row
 """
     ngrun.run(setting, "table", deck)
     table = ngrun.code_table(setting.folder / "table.dat")
-    step = measure.largest_step(table)
-    lsb = abs(table[63] - table[0]) / 63
+    step, lsb = measure.table_steps(table)
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"step_ratio = {step / lsb:.4f}")

@@ -116,6 +116,15 @@ def ladder(lsb=1.5e-3, carry=None, start=-47e-3):
     return table
 
 
+def test_table_steps_give_largest_and_mean_step():
+    step, mean = measure.table_steps(ladder(carry=1.5))
+    assert step == pytest.approx(2.25e-3, rel=1e-9, abs=0)
+    assert mean == pytest.approx((63 * 1.5e-3 + 0.75e-3) / 63, rel=1e-9, abs=0)
+    assert measure.table_steps(list(reversed(ladder(carry=1.5))))[0] == pytest.approx(2.25e-3, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        measure.table_steps([1e-3] * 64)
+
+
 def test_planted_carry_step_reads_as_one_and_a_half_lsb():
     table = ladder(carry=1.5)
     assert measure.largest_step(table) / 1.5e-3 == pytest.approx(1.5)
