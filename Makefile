@@ -13,7 +13,9 @@ BUILD   := build
 # run slower and the CPU time of a whole run has a budget
 JOBS    := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: typ corners crossings layout pex test deps unit headroom signoff pending
+CORNER  := ss_cold
+
+.PHONY: typ corners crossings layout pex cal rtl spectrum datasheet test deps unit headroom signoff pending
 
 # ==============================================================================
 # Design runs
@@ -32,6 +34,26 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml headroom ota_loop cm_loops comparator --schematic -j $(JOBS) --out $(BUILD)/crossings/blocks || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml startup --schematic -j $(JOBS) --out $(BUILD)/crossings/startup || status=1; \
 	exit $$status
+
+# ==============================================================================
+# Model and logic
+# ==============================================================================
+
+# the whole start-up calibration on the model, with the corner's own block runs
+cal:
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --out $(BUILD)/cal/$(CORNER)
+
+rtl:
+	$(SIGNOFF) sim $(CONFIG) sar_rtl sar_flow --out $(BUILD)/rtl
+
+spectrum:
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner tt --out $(BUILD)/spectrum
+	@cp $(BUILD)/spectrum/spec/spectrum/tt/spectrum.png $(BUILD)/spectrum.png
+	@echo "spectrum plot: $(BUILD)/spectrum.png"
+
+# from the last signoff runs in build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # ==============================================================================
 # Drawn core

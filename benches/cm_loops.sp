@@ -6,6 +6,9 @@
 * breaks between each CMFB amplifier output (CMO) and the node it drives (CMG)
 Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
 + OUTP OUTN LCMO LCMG OCMO OCMG VDD 0 channel_open
+
+* common-mode guess for the operating point; the TIA also has a latched state near VSS
+.nodeset v(outp)={0.63*vdd} v(outn)={0.63*vdd} v(xdut.op)={0.63*vdd} v(xdut.on)={0.63*vdd} v(xdut.vcm)={0.63*vdd}
 Vlb   LCMG  LCMO  dc 0 ac 0
 Ilb   0     LCMG  dc 0 ac 0
 Vob   OCMG  OCMO  dc 0 ac 0

@@ -3,10 +3,14 @@
 # conversion.py   conversion gain, supply current and noise estimate
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import sys
 
+import blocks
+import chop
 import measure
+import model
 import ngrun
 from measure import MeasureError
 from ngrun import RF_EMF, TCHOP
@@ -34,6 +38,7 @@ KELVIN_OFFSET = 273.15
 # RF side of the noise estimate: the source, coupling, gate bias, pair and tail
 RF_SIDE = re.compile(r"^(rrf[pn]|n\.xdut\.xch\.xmix\.(xcc|xrg|xmg|xmt|xmr)\w*\.)", re.I)
 PAIR = re.compile(r"^n\.xdut\.xch\.xmix\.xmg\w*\.", re.I)
+LOAD = re.compile(r"^n\.xdut\.xch\.xload\.", re.I)
 
 
 def transient(setting):
@@ -106,8 +111,12 @@ print all
     return text
 
 
-def noise_estimate(setting, gain, baseband_text, rf_text):
-    """Input-referred noise at 100 kHz, nV/rtHz, as the sum of its four terms."""
+def noise_estimate(setting, gain, baseband_text, rf_text, load_output):
+    """Input-referred noise at 100 kHz, nV/rtHz, as the sum of its terms.
+
+    load_output is the chopped load's output noise at 100 kHz from the model,
+    V/rtHz, which stands in for the load's devices of the held-quad run.
+    """
     kelvin = setting.temp + KELVIN_OFFSET
     found = ngrun.values(baseband_text)
     rf_p, rf_n, pair_one, pair_two = ngrun.need(found, "rf_p", "rf_n", "pair_one", "pair_two")
@@ -119,9 +128,10 @@ def noise_estimate(setting, gain, baseband_text, rf_text):
     source_terms = {name: value for name, value in rf_terms.items() if name.lower().startswith("rrf")}
     if len(source_terms) != 2 or not any(PAIR.search(name) for name in rf_terms):
         raise MeasureError("the RF-side noise lacks the source or the pair")
-    bb_terms = {name: value for name, value in baseband.items() if not RF_SIDE.search(name)}
-    if not bb_terms:
-        raise MeasureError("the baseband noise holds no device")
+    bb_terms = {name: value for name, value in baseband.items() if not RF_SIDE.search(name) and not LOAD.search(name)}
+    held_load = {name: value for name, value in baseband.items() if LOAD.search(name)}
+    if not bb_terms or not held_load:
+        raise MeasureError("the baseband noise lacks the load or the other baseband devices")
 
     pair_flicker = {}
     for name in baseband:
@@ -139,18 +149,41 @@ def noise_estimate(setting, gain, baseband_text, rf_text):
         "baseband": measure.baseband_noise(bb_terms, gain),
         "switching": switching * rf_ohm / gain,
         "pair_flicker_leak": measure.baseband_noise(pair_flicker, gain) * 2 * LO_DUTY_ERROR,
+        "load_chopped": measure.baseband_noise({"load": load_output}, gain),
     }
     source = measure.rf_side_noise(source_terms, transfer)
-    return measure.total_noise(terms), terms, source
+    held = measure.baseband_noise(held_load, gain)
+    return measure.total_noise(terms), terms, source, held
 
 
-def noise_only(setting, gain_db):
-    """The noise estimate alone, referred through a given conversion gain."""
-    noise, terms, source = noise_estimate(setting, 10 ** (gain_db / 20), baseband_noise(setting), rf_noise(setting))
+def load_output_noise(setting, parameters):
+    """The chopped load's output noise at 100 kHz in the model, V/rtHz, through Rf T / (1 + T)."""
+    load, _ = chop.load_parameters(setting)
+    found = model.icarus(setting.folder, "load_noise", load)
+    chopped, unchopped = ngrun.need(found, "chopped_100k_pa", "unchopped_100k_pa")
+    transimpedance = parameters["R_F"] * parameters["T"] / (1 + parameters["T"])
+    return chopped * 1e-12 * transimpedance, unchopped * 1e-12 * transimpedance, load
+
+
+def print_noise(noise, terms, source, held_load, model_load):
+    print("note: noise_nv is an estimate from .noise with the quads held, scaled for switching, "
+          "with the load's chopped noise at 100 kHz from the model in place of the load's devices")
+    print(f"note: the pair flicker leak assumes an LO duty error of {LO_DUTY_ERROR:.0%}")
     print(f"noise_nv = {noise * 1e9:.4f}")
     print(f"noise_source_nv = {source * 1e9:.4f}")
     for name, value in terms.items():
         print(f"noise_{name}_nv = {value * 1e9:.4f}")
+    print(f"noise_load_held_nv = {held_load * 1e9:.4f}")
+    print(f"noise_load_model_unchopped_nv = {model_load * 1e9:.4f}")
+
+
+def noise_only(setting, gain_db):
+    """The noise estimate alone, referred through a given conversion gain."""
+    gain = 10 ** (gain_db / 20)
+    parameters = blocks.signal_path(setting)
+    chopped, unchopped, _ = load_output_noise(setting, parameters)
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped)
+    print_noise(noise, terms, source, held, unchopped / gain)
 
 
 def main(arguments):
@@ -170,18 +203,23 @@ def main(arguments):
     expected = [(True, False), (False, True)]
     decisions = sum(got == want for phase, pair in zip((0, 180), expected) for got, want in zip(runs[phase]["q"], pair))
 
-    noise, terms, source = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting))
-    print("note: noise_nv is an estimate from .noise with the quads held, scaled for switching; "
-          "the load's flicker is taken unchopped, which overstates it")
-    print(f"note: the pair flicker leak assumes an LO duty error of {LO_DUTY_ERROR:.0%}")
+    parameters = blocks.signal_path(setting)
+    modelled, = ngrun.need(model.icarus(setting.folder, "gain", dict(parameters, RF_EMF=RF_EMF)), "model_gain_db")
+    chopped, unchopped, load = load_output_noise(setting, parameters)
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped)
     print(f"v0_mv = {v0 * 1e3:.4f}")
     print(f"v180_mv = {v180 * 1e3:.4f}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
-    print(f"noise_nv = {noise * 1e9:.4f}")
-    print(f"noise_source_nv = {source * 1e9:.4f}")
-    for name, value in terms.items():
-        print(f"noise_{name}_nv = {value * 1e9:.4f}")
+    print("note: model_gain_db is the model's, with G_c, Rf, Cf and T from block runs at this corner")
+    print(f"model_gc_ms = {parameters['G_C'] * 1e3:.4f}")
+    print(f"model_rf_ohm = {parameters['R_F']:.2f}")
+    print(f"model_cf_pf = {parameters['C_F'] * 1e12:.3f}")
+    print(f"model_loop_gain_db = {20 * math.log10(parameters['T']):.3f}")
+    print(f"model_gain_db = {modelled:.4f}")
+    print(f"model_error_db = {abs(modelled - gain_db):.4f}")
+    print(f"model_load_eps = {load['EPS']:.4e}")
+    print_noise(noise, terms, source, held, unchopped / gain)
     print(f"cmp_decisions_ok = {decisions}")
     print(f"tran_cpu_s = {cpu:.1f}")
     print(f"tran_points = {points}")

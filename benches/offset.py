@@ -6,7 +6,9 @@
 import re
 import sys
 
+import blocks
 import measure
+import model
 import ngrun
 from measure import MeasureError
 from ngrun import TCHOP
@@ -69,7 +71,7 @@ alter vcode dc = {START_CODE}
     table = ngrun.code_table(setting.folder / "table.dat")
     before = measure.settled(first, second, SETTLE_TOLERANCE)
     return (table, held, measure.ladder_step(rf_ohm, ladder * 1e-6), before, before - mean,
-            ngrun.transient_seconds(text))
+            ngrun.transient_seconds(text), rf_ohm)
 
 
 def trimmed(setting, circuit, code, residual):
@@ -95,43 +97,73 @@ def comparator_offset(setting):
     return ngrun.need(ngrun.values(log), "cmp_offset_mv", "cmp_offset_swapped_mv", "cmp_offset_reverses")
 
 
-def main():
+def calibration(setting, table, before, rf_ohm, straight):
+    """The SAR of rtl/ closed on the channel model: codes of both passes, mean code and residual.
+
+    The model takes the table's steps from code 32 and the running offset at
+    code 32, both turned into currents through Rf T / (1 + T), so the
+    decisions do not depend on Rf or T. The comparator's offset is its own
+    block run's, a separate mismatch draw.
+    """
+    loop = blocks.tia_loop(setting)
+    transimpedance = rf_ohm * loop["t"] / (1 + loop["t"])
+    currents = [(value - table[START_CODE]) / transimpedance for value in table]
+    parameters = {"TABLE": model.write_table(setting.folder / "table_currents.txt", currents),
+                  "I_OS": before / transimpedance, "R_F": rf_ohm, "C_F": blocks.feedback_capacitance(setting),
+                  "T": loop["t"], "V_CMP": -straight * 1e-3}
+    found = model.icarus(setting.folder, "calibration", parameters, logic=True)
+    return dict(zip(("code_straight", "code_swapped", "trim_code", "residual_mv", "first_strobe_cycle"),
+                    ngrun.need(found, "code_straight", "code_swapped", "trim_code", "residual_mv", "first_strobe_cycle")))
+
+
+def main(arguments):
+    if arguments not in ([], ["--calibration-only"]):
+        raise MeasureError(f"unknown arguments {arguments}")
     setting = ngrun.Setting()
     circuit = netlist(setting)
-    table, held_table, formula_step, before, residual, untrimmed_cpu = untrimmed(setting, circuit)
-    code = measure.nearest_code(before, table, START_CODE)
-    predicted = measure.reachable(before, table, START_CODE)[code]
-    after, held_after, trimmed_cpu = trimmed(setting, circuit, code, residual)
-    if abs(held_after - held_table) > SAME_DRAW:
-        raise MeasureError(f"the sessions drew different mismatch: held offset {held_after:g} V against {held_table:g} V")
+    table, held_table, formula_step, before, residual, untrimmed_cpu, rf_ohm = untrimmed(setting, circuit)
 
     # the two SAR passes cancel the comparator's offset only if it reverses
     straight, swapped, reverses = comparator_offset(setting)
     if reverses != 1:
         raise MeasureError(f"the comparator's offset does not reverse with SWAP: {straight:g} mV straight, {swapped:g} mV swapped")
 
-    step, lsb = measure.table_steps(table)
-    print("note: the trim code is the table entry nearest zero; it does not yet come from the model's SAR")
+    calibrated = calibration(setting, table, before, rf_ohm, straight)
+    code = int(calibrated["trim_code"])
+    print("note: the trim code comes from the SAR logic closed on the model, with this sample's code table and running offset")
     print("note: cmp_offset_mv comes from the comparator's own block bench, a separate mismatch draw")
+    print(f"before_mv = {before * 1e3:.4f}")
+    print(f"code_straight = {int(calibrated['code_straight'])}")
+    print(f"code_swapped = {int(calibrated['code_swapped'])}")
+    print(f"trim_code = {code}")
+    print(f"model_residual_mv = {calibrated['residual_mv']:.4f}")
+    print(f"cmp_offset_mv = {straight:.4f}")
+    print(f"cmp_offset_swapped_mv = {swapped:.4f}")
+    if arguments:
+        print(f"cpu_s = {ngrun.children_cpu():.1f}")
+        return
+
+    predicted = measure.reachable(before, table, START_CODE)[code]
+    after, held_after, trimmed_cpu = trimmed(setting, circuit, code, residual)
+    if abs(held_after - held_table) > SAME_DRAW:
+        raise MeasureError(f"the sessions drew different mismatch: held offset {held_after:g} V against {held_table:g} V")
+
+    step, lsb = measure.table_steps(table)
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"step_ratio = {step / lsb:.4f}")
     print(f"formula_step_mv = {formula_step * 1e3:.4f}")
     print(f"step_formula_error_pct = {abs(formula_step / lsb - 1) * 100:.3f}")
-    print(f"before_mv = {before * 1e3:.4f}")
-    print(f"trim_code = {code}")
     print(f"predicted_after_mv = {abs(predicted) * 1e3:.4f}")
     print(f"after_mv = {abs(after) * 1e3:.4f}")
     print(f"span_margin_mv = {measure.span_margin(before, table, START_CODE) * 1e3:.4f}")
-    print(f"cmp_offset_mv = {straight:.4f}")
-    print(f"cmp_offset_swapped_mv = {swapped:.4f}")
     print(f"tran_cpu_s = {untrimmed_cpu + trimmed_cpu:.1f}")
     print(f"cpu_s = {ngrun.children_cpu():.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)

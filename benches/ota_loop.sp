@@ -6,6 +6,9 @@
 * break between the OTA outputs (AOP/AON) and the feedback side (OUTP/OUTN)
 Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
 + AOP AON LCM LCM OCM OCM VDD 0 channel_open
+
+* common-mode guess for the operating point; the TIA also has a latched state near VSS
+.nodeset v(outp)={0.63*vdd} v(outn)={0.63*vdd} v(xdut.op)={0.63*vdd} v(xdut.on)={0.63*vdd} v(xdut.vcm)={0.63*vdd}
 Vinp  OUTP  AOP   dc 0 ac 0
 Vinn  OUTN  AON   dc 0 ac 0
 Iinp  0     OUTP  dc 0 ac 0

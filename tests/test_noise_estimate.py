@@ -28,6 +28,7 @@ def estimate(folder, squares):
     """noise_nv and noise_source_nv at tt with the gate-bias resistors set to a number of squares."""
     shutil.copytree(ROOT / "circuits", folder / "circuits")
     shutil.copytree(ROOT / "benches", folder / "benches", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "model", folder / "model")
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "northchop.limits.toml", folder / "signoff")
     (folder / "signoff" / "noise.toml").write_text(CONFIG)
