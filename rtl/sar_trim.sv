@@ -83,7 +83,7 @@ module sar_trim (
                     state  <= RELEASE;
                 end
 
-                // Q is read one cycle after the strobe falls, from the latch
+                // Q is read two cycles after the strobe falls, from the latch
                 RELEASE: state <= DECIDE;
 
                 DECIDE: begin
