@@ -1,0 +1,2 @@
+.subckt chop_load OP ON
+.ends chop_load

@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# chop_load.limits.toml   limits of the datasheet test case
+# ------------------------------------------------------------------------------
+
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.20
+temp    = 27
+
+[[corner]]
+name    = "ss_cold"
+process = "ss"
+vdd     = 1.14
+temp    = -20
+res     = "wcs"
+cap     = "wcs"
+hbt     = "wcs"
+
+[[corner]]
+name    = "ff_hot"
+process = "ff"
+vdd     = 1.26
+temp    = 85
+res     = "bcs"
+cap     = "bcs"
+hbt     = "bcs"
+
+[[spec]]
+name   = "load_cmfb_phase_margin"
+figure = "load_loop.phase_margin_deg"
+min    = 55
+unit   = "deg"
+about  = "Phase margin of the load's common-mode loop alone, extracted"
