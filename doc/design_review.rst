@@ -53,7 +53,9 @@ pytest functions in ``tests/``; bench names are benches of
      - serious
      - Each sample sweeps all 64 codes at DC on one netlist and seed, then runs
        two transients.
-     - ``offset`` (step_mv, predicted_after_mv beside after_mv);
+     - ``offset`` (step_mv, and the residual that the table predicts,
+       predicted_after_mv, and the model's, model_residual_mv, beside
+       after_mv, for the code of the SAR logic closed on the model);
        ``test_planted_carry_step_reads_as_one_and_a_half_lsb``; the planted
        fault ``tests/faults/trim_leg_length.patch`` (one leg unit 57 um long),
        caught by the project row ``trim_table_step`` of bench ``trim_table``.
@@ -73,8 +75,10 @@ pytest functions in ``tests/``; bench names are benches of
      - The SAR strobes before the channel has settled.
      - serious
      - The SAR waits 1024 CHP cycles. Start-up runs with the chopper running.
-     - ``startup`` at every corner and temperature end. The RTL hold-off case
-       comes with the logic (signoff/pending).
+     - ``startup`` at every corner and temperature end. The hold-off case of
+       ``sar_rtl`` (benches/rtl/sar_holdoff.sv) fails if CMPCLK rises within
+       1024 cycles of reset release, and its count is part of the row
+       ``sar_bench``.
    * - R8
      - A plain load CMFB loop has about 2 degrees of margin.
      - serious
@@ -118,8 +122,10 @@ held for the plan.
        (bench ``comparator``, every corner and five samples) and
        ``channel_decisions`` (bench ``conversion``). The ``offset`` bench fails
        when the comparator's block run finds that its offset does not reverse
-       with SWAP. The inversion of CMPQ in the swapped pass is part of the
-       SAR logic, which is not built yet (signoff/pending).
+       with SWAP. The inversion of CMPQ in the swapped pass is checked by
+       ``sar_rtl`` against a reference search, and the planted fault
+       ``tests/faults/sar_cmpq_not_inverted.patch`` (no inversion) is caught
+       by ``sar_bench``.
    * - S2
      - The start-up bench passed a channel that latched in a wrong
        common-mode state, because its nodes still settled to their own wrong
