@@ -15,10 +15,13 @@ from ngrun import TCHOP
 
 # Whole chopper periods. The untrimmed run starts near the running offset
 # (ngrun.settled_start); the trimmed run also takes the residual that the
-# untrimmed run measured, so it starts closer still and can end sooner. In one
-# clean CI run the half-window means agreed within 0.06 mV (untrimmed) and
-# 0.02 mV (trimmed) in every sample.
-WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (18 * TCHOP, 24 * TCHOP)}
+# untrimmed run measured, so it starts closer still and can end sooner. With
+# windows of 24 to 30 and 18 to 24 periods the half-window means agreed within
+# 0.06 and 0.014 mV in every sample of a clean CI run. The trimmed window was
+# then moved to 12 to 18 periods (0.02 mV at ss_cold, and after_mv within
+# 0.022 mV of the longer run); an untrimmed window of 20 to 26 periods failed
+# the 0.1 mV check by 0.02 mV at ss_cold.
+WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (12 * TCHOP, 18 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3
 START_CODE = 32

@@ -1122,7 +1122,18 @@ def verification(sheet, runs, pending, changed):
         lines += bullets([f"{name}, {check}, {item['name']}: {item['text']}"
                           + (f" (open: {item['pending']})" if "pending" in item else "") for name, check, item in failed])
 
-    lines += title("9.2 Open items", "-")
+    lines += title("9.2 Planted faults", "-")
+    faults = [[run.name, item["name"], item["status"], item["text"]] for run in runs.values()
+              for item in run.report["checks"].get("faults", {}).get("items", [])]
+    if faults:
+        lines += paragraph("Each planted fault is a patch under tests/faults that signoff applies to a copy of the "
+                           "project before it runs the fault's row again. The faults and what caught them are listed "
+                           "below.")
+        lines += table(["Run", "Fault", "Status", "Caught by"], faults, [12, 22, 8, 58])
+    else:
+        lines += paragraph("The runs list no planted fault.")
+
+    lines += title("9.3 Open items", "-")
     if pending:
         lines += paragraph("The open items of signoff/pending are listed below. Keys of the form NAME:spec:ROW are "
                            "rows that signoff judges, and the others are the project's own items.")
@@ -1130,13 +1141,13 @@ def verification(sheet, runs, pending, changed):
     else:
         lines += paragraph("signoff/pending lists no open item.")
 
-    lines += title("9.3 Notes of the runs", "-")
+    lines += title("9.4 Notes of the runs", "-")
     lines += paragraph("signoff notes what each check left out or estimated. The notes of these runs are listed below.")
     notes = [f"{run.name}, {check}: {note}" for run in runs.values() for check, found in run.report["checks"].items()
              for note in found["notes"] if not note.startswith("stretch row ")]
     lines += bullets(notes) if notes else paragraph("The runs hold no note.")
 
-    lines += title("9.4 What this datasheet lacks", "-")
+    lines += title("9.5 What this datasheet lacks", "-")
     lacking = list(sheet.missing)
     if changed:
         lacking.append("The checkout had uncommitted or untracked paths when the datasheet was generated: "

@@ -26,60 +26,95 @@ IBIAS --> [ bias ] --> every block
 The OTA (with its CMFB) and the chopped load are drawn (layout/ota.py,
 layout/chop_load.py) and simulated from their extracted netlists in every
 channel bench. The mixer, trim, comparator and bias are simulated from their
-schematics.
+schematics. A real-number SystemVerilog model of the channel (model/) takes
+its parameters from block runs at each corner. At start-up the SAR logic
+(rtl/sar_trim.sv), clocked by CHP, searches the trim code twice, with the
+comparator inputs straight and swapped, and applies the mean code.
+
+The datasheet, doc/datasheet.rst, is generated from the signoff runs by
+`make datasheet`.
 
 ## 1 Results
 
-The extracted figures below come from one clean-clone CI run of commit 3bd5791
-(`.ci/run` with an empty HOME, 19 minutes on 8 cores), which ran `signoff run`
-on signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. The
-schematic figures come from `signoff sim ... --schematic` of every channel
-bench on the same circuits (commit 3ea7ea4). The noise figure is an estimate.
-Offset figures span five fixed-seed mismatch samples at each corner, and loop
-and start-up figures both temperature ends of each corner.
+The figures below come from one clean-clone CI run of commit @COMMIT@
+(`.ci/run` with an empty HOME), which ran `signoff run` on
+signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. All three
+ended SIGNOFF PASS. The Source column says whether a figure was simulated on
+transistors (the ota and chop_load extracted, the other blocks schematic),
+computed by the model, or estimated. Offset figures span five fixed-seed
+mismatch samples at each corner, and loop, start-up and chop figures both
+temperature ends of each corner.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 18 | 23.10 | 23.96 | 21.93 | extracted | met |
-| Conversion gain (dB) | >= 18 | 23.10 | 23.96 | 21.93 | schematic | met |
-| OTA gain in TIA loading (dB) | >= 60 | 76.8 to 81.1 | 77.1 to 81.6 | 76.4 to 81.0 | extracted | met |
-| OTA gain in TIA loading (dB) | >= 60 | 76.8 to 81.1 | 77.1 to 81.6 | 76.4 to 81.0 | schematic | met |
-| TIA loop phase margin (deg) | >= 55 | 75.6 to 77.6 | 77.8 to 80.3 | 73.3 to 74.3 | extracted | met |
-| TIA loop phase margin (deg) | >= 55 | 76.0 to 77.9 | 78.2 to 80.6 | 73.8 to 74.6 | schematic | met |
-| OTA CM loop phase margin (deg) | >= 55 | 60.8 to 62.2 | 63.0 to 64.1 | 58.0 to 59.8 | extracted | met |
-| OTA CM loop phase margin (deg) | >= 55 | 63.6 to 64.8 | 65.5 to 66.3 | 61.1 to 62.7 | schematic | met |
-| Load CM loop phase margin (deg) | >= 55 | 63.0 to 68.3 | 58.1 to 65.9 | 68.1 to 71.4 | extracted | met |
-| Load CM loop phase margin (deg) | >= 55 | 62.7 to 68.0 | 57.9 to 65.7 | 67.8 to 71.1 | schematic | met |
-| Start-up settling (us) | <= 5 | 1.28 to 1.64 | 1.81 to 1.88 | 1.16 to 1.29 | extracted | met |
-| Start-up settling (us) | <= 5 | 1.28 to 1.63 | 1.80 to 1.88 | 1.16 to 1.37 | schematic | met |
-| Supply current (mA) | <= 7 at tt | 3.74 | | | extracted | met |
-| Input noise at 100 kHz, estimate (nV/rtHz) | <= 8 | 9.78 | 8.98 | 10.90 | extracted | open |
-| Offset after trim, worst sample (mV) | <= 6 | 0.69 | 0.72 | 0.67 | extracted | met |
-| Largest trim step (mV) | <= 2 | 1.68 | 1.60 | 1.80 | extracted | met |
-| Trim span margin, worst sample (mV) | >= 0 | 38.5 | 33.8 | 44.2 | extracted | met |
-| Offset before trim (mV) | printed | -11.4 to 5.5 | -13.5 to 5.3 | -8.1 to 4.8 | extracted | printed |
+@ROWS@
 
 The drawn blocks alone (ota.toml and chop_load.toml, same run) show zero DRC
 errors, an LVS match, and their rows met on the merged extraction at every
-corner and temperature end: the OTA's open-loop gain at 10 Hz is 76.6 to
-81.7 dB (ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
-57.5 to 73.9 degrees (load_loop, at least 55 degrees). Their planted faults
-are caught: a mis-sized trim leg by trim_table_step, and input-pair dummies
-tied to the pair's drain by the OTA's LVS.
+corner and temperature end: the OTA's open-loop gain at 10 Hz is @OTA_GAIN@ dB
+(ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
+@LOAD_PM@ degrees (load_loop, at least 55 degrees).
+
+Four planted faults are caught in the same run:
+
+| Fault | Caught by |
+|---|---|
+| tests/faults/trim_leg_length.patch, one trim leg unit 57 um long | trim_table_step, @F_TRIM@ |
+| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, @F_CHOP@ |
+| tests/faults/sar_cmpq_not_inverted.patch, the swapped pass uses CMPQ without inverting it | sar_bench, @F_SAR@ |
+| tests/faults/ota_dummy_drain.patch, input-pair dummies tied to the pair's drain | the OTA's LVS |
 
 The project's own rows hold the comparator's decision sense and its swap, the
 trim step against 2 Rf I_ref / 64 (within 1.5%), the largest step of the code
-table at DC on nominal devices (trim_table, 1.52 to 1.67 mV), and the final
-common mode after start-up (within 4.9 mV of 0.63 VDD). The largest step of
-each sample lies 2 to 8% above its mean step (step_ratio). At ss_cold and -20
-C the common mode of OP and ON swings by 605 mV after the supply ramp before
-it settles, against 604 mV on the schematic.
+table at DC on nominal devices (trim_table), and the final common mode after
+start-up (within 5 mV of 0.63 VDD). `signoff/pending` holds one item, a
+crossed-corner headroom miss of the OTA's input cascodes at fs, 1.14 V, 85 C
+(-14.4 mV, make crossings, schematic), where the OTA's gain and every loop
+margin are still met.
 
-The noise row stays open until the model gives the chopped load's flicker, as
-do the model, chop and SAR rows. `signoff/pending` lists each of them with its
-best figure.
+### 1.1 Model
 
-### 1.1 Drawn core
+The model holds one module a block and reads like the equations of the
+architecture: the mixer's i_d = G_c v_rf, the load's white and flicker noise
+with the chopped spectrum, the trim current from the sample's own code table,
+the TIA's R_f T / (1 + T) with one pole at 1 / (2 pi R_f C_f), and the
+comparator's decision with its offset. Every bench that uses it runs the block
+runs that set its parameters at the corner being judged, and shares no result
+with another bench.
+
+| Parameter | Block run | tt value |
+|---|---|---|
+| G_c | mixer transient, 20 LO cycles at each RF phase, OP/ON held at VCM | @GC@ mS |
+| R_f, C_f | operating point of the channel and of one Cf unit | @RF@ ohm, @CF@ pF |
+| T | TIA loop gain at 10 Hz by double injection, quads held | @T@ dB |
+| S_w, S_f | .noise of the load alone, chopper held, at 100 Hz to 100 kHz | @SW@ and @SF@ pA/rtHz (at 100 Hz) |
+| eps | load transient with the chopper running and a DC current at D1 | @EPS@ |
+| code table | 64-code DC sweep of the sample | offset bench |
+| v_cmp | the comparator's own block run | offset bench |
+
+`make spectrum` runs a 1 MHz baseband tone through the model in time at tt
+and writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
+calibration on the model with that corner's block runs and prints the codes
+of both passes, the mean code and the residual. Their last figures are in
+section 1.4.
+
+### 1.2 Calibration logic
+
+rtl/sar_trim.sv waits 1024 CHP cycles after reset, then runs six bits a pass,
+64 cycles from each code change to its strobe, the straight pass, the swapped
+pass with CMPQ inverted, and applies the mean code rounded half up. The
+sar_rtl bench closes it on the model in Verilator and Icarus over 700 cases a
+simulator (offsets across the trim range and about 3 LSB beyond each end,
+comparator offsets of both signs, a linear table and one with a 1.45 LSB carry
+step) against a reference search, and runs an Icarus reset test and the
+hold-off case (first strobe at cycle @STROBE@ after reset release). The
+sar_flow bench runs the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk,
+CORNERS = slow fast) and times the routed design at each Liberty corner with a
+5% derate and the 8.16 ns clock: @CELLS@ cells, setup slack @SETUP_SLOW@ ns
+(slow) and @SETUP_FAST@ ns (fast), hold slack @HOLD_SLOW@ ns (slow) and
+@HOLD_FAST@ ns (fast), no route DRC or antenna violation.
+
+### 1.3 Drawn core
 
 The drawn blocks are summarised in the table below (signoff/ota.toml and
 signoff/chop_load.toml, run above).
@@ -92,33 +127,11 @@ signoff/chop_load.toml, run above).
 ![ota](layout/ota.png)
 ![chop_load](layout/chop_load.png)
 
-### 1.2 CPU
+### 1.4 CPU
 
-The whole `.ci/run` of the run above took 18 min 37 s on 8 cores and 105.2
-CPU-minutes (104 min 36 s user, 38 s system), against a budget of 30 minutes
-and 200 CPU-minutes. signoff runs at most six simulations at once. Four
-clean-clone runs of the last commits (7b1076b, 3bd5791, f6300a5 and 634202f)
-took 13 to 20 minutes and 75 to 114 CPU-minutes. The first had its mirror load
-in 12 fingers, and the others differ only in comments, documents and the layout
-scripts' path handling. Their conversion transients took the same number of
-time points within 0.5%, so the CPU time of a run varies by half on this
-machine. The CPU of each bench in the run of 3bd5791 is given below. Command
-benches print the CPU of all their ngspice runs (cpu_s); the start-up deck
-prints ngspice's transient time (tran_cpu_s).
+@CPU@
 
-| Bench | Runs | CPU (s) | Longest run (s) |
-|---|---|---|---|
-| offset | 15 | 3844 | 272 |
-| conversion | 3 | 1239 | 428 |
-| startup (transient time) | 6 | 605 | 126 |
-| trim_table | 3 | 4 | 1.5 |
-| everything else (loops, comparator, headroom, start-up outside its transient, layout, DRC, LVS, extraction, faults, unit tests) | | about 620, by difference | |
-
-Before the budget was set, one extracted offset sample and one extracted
-start-up run at tt were timed on the loaded machine: 223 s for an offset
-sample (two transients) and 127 s for start-up.
-
-### 1.3 Accuracy of the shorter runs
+### 1.5 Accuracy of the shorter runs
 
 Each channel transient now starts near its running offset: the mean of the
 four held quad states is imposed on the operating point by a bench current
@@ -149,28 +162,35 @@ that its accuracy allows, so the conversion bench keeps 10 ps
 ## 2 Commands
 
 ```
-make typ         # conversion bench at typical, through signoff sim
-make layout pex  # draw ota and chop_load, DRC, LVS, extract, merge fingers
-make test        # unit tests, headroom, signoff run of the three configurations, pending list
-make crossings   # block benches at the crossed corners, outside CI
+make typ                 # conversion bench at typical, through signoff sim
+make corners             # conversion and offset at every corner, mismatch samples
+make layout pex          # draw ota and chop_load, DRC, LVS, extract, merge fingers
+make cal CORNER=ss_cold  # start-up calibration on the model at one corner
+make rtl                 # the SAR logic's bench and its OpenROAD flow
+make spectrum            # 1 MHz baseband tone through the model, build/spectrum.png
+make datasheet           # doc/datasheet.rst and doc/plots from build/signoff
+make test                # unit tests, headroom, signoff run of the three configurations, pending list
+make crossings           # block benches at the crossed corners, outside CI
 ```
 
-`make corners` runs the conversion and offset benches at every corner with the
-fixed-seed mismatch samples. `make pex` writes the merged netlists to
-build/merged/ota.spice and build/merged/chop_load.spice, from Magic's netlists
-in build/extracted/. The headroom table (VDS - VDSAT of every conducting stack
-device in all four quad states, at every corner and both temperature ends) is
-part of `make test` and runs on the schematics, because its exemptions go by
-instance name. doc/crossed_corners.rst holds the crossed-corner table.
+`make pex` writes the merged netlists to build/merged/ota.spice and
+build/merged/chop_load.spice, from Magic's netlists in build/extracted/. The
+headroom table (VDS - VDSAT of every conducting stack device in all four quad
+states, at every corner and both temperature ends) is part of `make test` and
+runs on the schematics, because its exemptions go by instance name.
+doc/crossed_corners.rst holds the crossed-corner table. `make datasheet` reads
+the last `signoff run` of each configuration, so `make test` comes first.
 
 ## 3 Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's
-Python module (`PYTHON_EXE`, or python3 with the klayout package), Python 3
-with pytest, and `signoff`, the sign-off command of this machine. `signoff run`
-judges every row of the specification. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list of open items in `signoff/pending`, which `make test` prints.
+Python module (`PYTHON_EXE`, or python3 with the klayout package), Magic,
+Icarus Verilog 13, Verilator 5, Yosys and OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME` (platform ihp-sg13g2), Python 3 with pytest, NumPy and
+matplotlib, and `signoff`, the sign-off command of this machine.
+`signoff run` judges every row of the specification. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+on the list of open items in `signoff/pending`, which `make test` prints.
 
 ## 4 Layout of the repository
 
@@ -178,8 +198,11 @@ list of open items in `signoff/pending`, which `make test` prints.
 |---|---|
 | circuits | one SPICE subcircuit a block, and the tia and channel levels |
 | layout | klayout.db scripts of the drawn blocks and the pictures they write |
-| benches | ngspice decks and the Python benches that run and measure the channel |
-| scripts | finger merging, headroom check, crossed-corner table |
+| model | the real-number SystemVerilog model, one module a block |
+| rtl | the SAR calibration logic |
+| flow | OpenROAD-flow-scripts settings and timing script of the logic |
+| benches | ngspice decks, the Python benches, the model's testbenches (benches/model) and the logic's (benches/rtl) |
+| scripts | finger merging, headroom check, crossed-corner table, datasheet |
 | signoff | configurations, the locked limits and the open items |
 | tests | unit tests, their cases and the planted faults |
-| doc | review table, crossed corners and notes on design failures |
+| doc | datasheet, review table, crossed corners and notes on design failures |
