@@ -128,7 +128,9 @@ meas tran phase_180 avg idiff from={1.5 * flip:.6e} to={2 * flip:.6e}
 """
     found = ngrun.values(ngrun.run(setting, "block_mixer", deck))
     phase_0, phase_180 = ngrun.need(found, "phase_0", "phase_180")
-    return (phase_0 - phase_180) / 2 / RF_EMF
+    # Vop and Von carry the current that the mixer sinks from OP and ON, and
+    # i_d is the current into OP less that into ON, so the sign turns
+    return -(phase_0 - phase_180) / 2 / RF_EMF
 
 
 # ==============================================================================

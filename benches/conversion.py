@@ -19,19 +19,20 @@ from ngrun import RF_EMF, TCHOP
 # Run plan
 # ==============================================================================
 
-# Both RF phases in one transient. The run starts near the running offset
-# (ngrun.settled_start); phase 0 is read from 34 chopper periods on, after the
-# 0.14 V signal step, and phase 180 from 38 periods after the 0.28 V flip. In a
-# clean CI run the half-window means moved by at most 0.21 mV (ss_cold), and
-# at tt this run read within 0.004 dB of two separate runs.
-WINDOWS = {0: (34 * TCHOP, 40 * TCHOP), 180: (83 * TCHOP, 89 * TCHOP)}
-FLIP = 725 / ngrun.FLO
-STROBES = {0: (330e-9, 360e-9), 180: (730e-9, 760e-9)}
-SWAPS = [(345e-9, 1), (368e-9, 0), (745e-9, 1)]
-STOP = 0.772e-6
+# One transient for each RF phase. Each starts near its settled output: the
+# held operating point is moved to the running offset (ngrun.settled_start)
+# plus the output that the model predicts for that phase, so the window can
+# open after 14 chopper periods. At the three corners the half-window means
+# then agreed within 0.051 mV, and the gain read within 0.019 dB of the single
+# 0.77 us run that took both phases from the held start (89 periods). The
+# strobes follow the window, because the comparator's kick would land in it.
+WINDOW = (14 * TCHOP, 20 * TCHOP)
+STROBES = (166e-9, 196e-9)
+SWAPS = [(181e-9, 1)]
+STOP = 212e-9
 # a 40 ps ceiling moved gain_db by 0.14 dB at tt, because the LO edges are 40 ps
 STEP_CEILING = 10e-12
-SETTLE_TOLERANCE = 1e-3
+SETTLE_TOLERANCE = 0.3e-3
 LO_DUTY_ERROR = 0.02
 KELVIN_OFFSET = 273.15
 
@@ -41,34 +42,33 @@ PAIR = re.compile(r"^n\.xdut\.xch\.xmix\.xmg\w*\.", re.I)
 LOAD = re.compile(r"^n\.xdut\.xch\.xload\.", re.I)
 
 
-def transient(setting):
-    deck = setting.top("conversion transient, RF phase 0 then 180")
-    strobes = STROBES[0] + STROBES[180]
-    deck += ngrun.stimulus(setting, strobes=strobes, swaps=SWAPS, flip=FLIP)
+def transient(setting, phase, predicted):
+    """Settled output, supply current and the two comparator decisions at one RF phase."""
+    deck = setting.top(f"conversion transient, RF phase {phase}")
+    deck += ngrun.stimulus(setting, phase=phase, strobes=STROBES, swaps=SWAPS)
     deck += ngrun.channel(setting)
-    measures = []
-    for phase, (start, end) in WINDOWS.items():
-        middle = (start + end) / 2
-        measures += [f"meas tran out_first_{phase} avg vod from={start:.6e} to={middle:.6e}",
-                     f"meas tran out_second_{phase} avg vod from={middle:.6e} to={end:.6e}",
-                     f"meas tran idd_{phase} avg i(vdd) from={start:.6e} to={end:.6e}",
-                     f"meas tran q_straight_{phase} find v(cmpq) at={STROBES[phase][0] + 10e-9:.6e}",
-                     f"meas tran q_swapped_{phase} find v(cmpq) at={STROBES[phase][1] + 10e-9:.6e}"]
-    deck += "\n.save v(outp) v(outn) i(vdd) v(cmpq)\n.control\n" + ngrun.settled_start(setting)
-    deck += f"tran 1p {STOP:.6e} 0 {STEP_CEILING:.3e}\nlet vod = v(outp) - v(outn)\n"
-    deck += "\n".join(measures) + "\nrusage traniter tranpoints trantime\n.endc\n"
-    text = ngrun.run(setting, "tran", deck)
-    found = ngrun.values(text)
+    start, end = WINDOW
+    middle = (start + end) / 2
+    deck += "\n.save v(outp) v(outn) i(vdd) v(cmpq)\n.control\n" + ngrun.settled_start(setting, predicted)
+    deck += f"""tran 1p {STOP:.6e} 0 {STEP_CEILING:.3e}
+let vod = v(outp) - v(outn)
+meas tran out_first avg vod from={start:.6e} to={middle:.6e}
+meas tran out_second avg vod from={middle:.6e} to={end:.6e}
+meas tran idd avg i(vdd) from={start:.6e} to={end:.6e}
+meas tran q_straight find v(cmpq) at={STROBES[0] + 10e-9:.6e}
+meas tran q_swapped find v(cmpq) at={STROBES[1] + 10e-9:.6e}
+rusage traniter tranpoints trantime
+.endc
+"""
+    text = ngrun.run(setting, f"tran_{phase}", deck)
     points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
     if not points:
         raise MeasureError("the transient log lacks its step count")
-    runs = {}
-    for phase in WINDOWS:
-        first, second, idd, straight, swapped = ngrun.need(found, f"out_first_{phase}", f"out_second_{phase}", f"idd_{phase}",
-                                                           f"q_straight_{phase}", f"q_swapped_{phase}")
-        runs[phase] = {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd,
-                       "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2)}
-    return runs, ngrun.transient_seconds(text), int(points[1])
+    first, second, idd, straight, swapped = ngrun.need(ngrun.values(text), "out_first", "out_second", "idd",
+                                                       "q_straight", "q_swapped")
+    return {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd,
+            "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2),
+            "cpu": ngrun.transient_seconds(text), "points": int(points[1])}
 
 
 def held_quads(setting, title):
@@ -194,7 +194,12 @@ def main(arguments):
         return noise_only(setting, float(arguments[1]))
     if arguments:
         raise MeasureError(f"unknown arguments {arguments}")
-    runs, cpu, points = transient(setting)
+    parameters = blocks.signal_path(setting)
+    found = model.icarus(setting.folder, "gain", dict(parameters, RF_EMF=RF_EMF))
+    modelled, model_v0, model_v180 = ngrun.need(found, "model_gain_db", "model_v0_mv", "model_v180_mv")
+    runs = {0: transient(setting, 0, model_v0 * 1e-3), 180: transient(setting, 180, model_v180 * 1e-3)}
+    cpu = runs[0]["cpu"] + runs[180]["cpu"]
+    points = runs[0]["points"] + runs[180]["points"]
     v0, v180 = runs[0]["out"], runs[180]["out"]
     gain_db = measure.gain_db(v0, v180, RF_EMF)
     gain = 10 ** (gain_db / 20)
@@ -203,8 +208,6 @@ def main(arguments):
     expected = [(True, False), (False, True)]
     decisions = sum(got == want for phase, pair in zip((0, 180), expected) for got, want in zip(runs[phase]["q"], pair))
 
-    parameters = blocks.signal_path(setting)
-    modelled, = ngrun.need(model.icarus(setting.folder, "gain", dict(parameters, RF_EMF=RF_EMF)), "model_gain_db")
     chopped, unchopped, load = load_output_noise(setting, parameters)
     noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped)
     print(f"v0_mv = {v0 * 1e3:.4f}")
@@ -216,6 +219,8 @@ def main(arguments):
     print(f"model_rf_ohm = {parameters['R_F']:.2f}")
     print(f"model_cf_pf = {parameters['C_F'] * 1e12:.3f}")
     print(f"model_loop_gain_db = {20 * math.log10(parameters['T']):.3f}")
+    print(f"model_v0_mv = {model_v0:.4f}")
+    print(f"model_v180_mv = {model_v180:.4f}")
     print(f"model_gain_db = {modelled:.4f}")
     print(f"model_error_db = {abs(modelled - gain_db):.4f}")
     print(f"model_load_eps = {load['EPS']:.4e}")
