@@ -13,7 +13,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -1079,13 +1078,13 @@ def layout(sheet, runs):
     if told:
         lines += bullets(told)
 
+    # the pictures stay where the layout scripts write them, so each is kept once
     for name in DRAWN:
         source = sheet.root / "layout" / f"{name}.png"
         plot = f"{name}_layout.png"
         if not source.is_file():
             lines += sheet.skip(plot, f"layout/{name}.png is missing (make layout writes it)")
             continue
-        shutil.copyfile(source, sheet.draft(plot))
         gds = f"build/gds/{name}.gds"
         if gds not in runs[name].report["inputs"]:
             checked = f"The {name} run does not record {gds} among its inputs."
@@ -1093,9 +1092,9 @@ def layout(sheet, runs):
             checked = f"{gds} in the checkout differs from the GDS that the {name} run checked."
         else:
             checked = f"The {name} run checked {gds} as it is in the checkout."
-        lines += figure_block(sheet.image(plot),
-                              f"Layout of {name}, the picture that layout/{name}.py writes when it draws the block, "
-                              f"copied by scripts/datasheet.py. {checked}")
+        lines += figure_block(os.path.relpath(source, sheet.output),
+                              f"Layout of {name}, the picture that layout/{name}.py writes when it draws the block. "
+                              f"{checked}")
     return lines
 
 

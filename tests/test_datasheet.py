@@ -246,13 +246,14 @@ def test_datasheet_of_the_case(project, tmp_path):
     assert "The plot ota_layout.png is missing from this datasheet because layout/ota.png is missing" in text
 
 
-def test_layout_pictures_are_copied(project, tmp_path):
+def test_layout_pictures_are_shown_where_they_lie(project, tmp_path):
     (project / "layout").mkdir()
     for name in datasheet.DRAWN:
         (project / "layout" / f"{name}.png").write_bytes(f"picture of {name}".encode())
-    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
-    assert ".. figure:: plots/ota_layout.png" in text
-    assert (tmp_path / "doc" / "plots" / "chop_load_layout.png").read_bytes() == b"picture of chop_load"
+    output = project / "doc"
+    text = flat(datasheet.write(project, project / "runs", output))
+    assert ".. figure:: ../layout/ota.png" in text
+    assert not (output / "plots" / "chop_load_layout.png").exists()
     assert "The ota run does not record build/gds/ota.gds among its inputs." in text
 
 
