@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.rst, is generated from the signoff runs by
 
 ## 1 Results
 
-The figures below come from one clean-clone CI run of commit @COMMIT@
+The figures below come from one clean-clone CI run of commit a8856ff
 (`.ci/run` with an empty HOME), which ran `signoff run` on
 signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. All three
 ended SIGNOFF PASS. The Source column says whether a figure was simulated on
@@ -47,21 +47,41 @@ temperature ends of each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-@ROWS@
+| Conversion gain (dB) | >= 18 | 23.10 | 23.98 | 21.93 | transistors | met |
+| Conversion gain at typical (dB) | >= 18 | 23.10 |  |  | transistors | met |
+| Supply current at typical (mA) | <= 7 | 3.74 |  |  | transistors | met |
+| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.12 | 4.73 | 5.64 | estimate, load term from the model | met |
+| Model gain against transistors (dB) | <= 1 | 0.056 | 0.055 | 0.045 | model and transistors | met |
+| Chopping attenuation at 100 Hz (dB) | >= 10 | 39.18 to 39.66 | 38.91 to 39.41 | 39.43 to 39.92 | model | met |
+| Chopping attenuation, stretch (dB) | >= 20 (stretch) | 39.43 | 39.41 | 39.43 | model | met, stretch |
+| OTA gain in TIA loading (dB) | >= 60 | 76.83 to 81.12 | 77.09 to 81.61 | 76.44 to 80.98 | transistors | met |
+| TIA loop phase margin (deg) | >= 55 | 75.55 to 77.60 | 77.77 to 80.32 | 73.27 to 74.33 | transistors | met |
+| OTA CM loop phase margin (deg) | >= 55 | 60.84 to 62.24 | 62.98 to 64.09 | 57.95 to 59.83 | transistors | met |
+| Load CM loop phase margin (deg) | >= 55 | 62.96 to 68.31 | 58.09 to 65.90 | 68.13 to 71.42 | transistors | met |
+| Start-up settling (us) | <= 5 | 1.28 to 1.64 | 1.81 to 1.88 | 1.16 to 1.29 | transistors | met |
+| Offset after trim, code from the model (mV) | <= 6 | 0.036 to 0.937 | 0.104 to 0.822 | 0.295 to 1.38 | transistors, code from the model | met |
+| Largest trim step (mV) | <= 2 | 1.61 to 1.68 | 1.54 to 1.60 | 1.69 to 1.80 | transistors | met |
+| Trim span margin (mV) | >= 0 | 38.54 to 49.02 | 33.81 to 47.39 | 44.23 to 51.77 | transistors | met |
+| Offset before trim (mV) | printed | -11.35 to 5.47 | -13.54 to 5.28 | -8.09 to 4.80 | transistors | printed |
+| SAR bench failures, Verilator and Icarus | <= 0 | 0 |  |  | RTL on the model | met |
+| Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL | met |
+| Setup slack, slow and fast, 5% derate (ns) | >= 0 | 3.07 |  |  | routed netlist | met |
+| Hold slack, slow and fast, 5% derate (ns) | >= 0 | 0.123 |  |  | routed netlist | met |
+| Route DRC and antenna violations | <= 0 | 0 |  |  | routed netlist | met |
 
 The drawn blocks alone (ota.toml and chop_load.toml, same run) show zero DRC
 errors, an LVS match, and their rows met on the merged extraction at every
-corner and temperature end: the OTA's open-loop gain at 10 Hz is @OTA_GAIN@ dB
+corner and temperature end: the OTA's open-loop gain at 10 Hz is 76.57 to 81.68 dB
 (ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
-@LOAD_PM@ degrees (load_loop, at least 55 degrees).
+57.51 to 73.86 degrees (load_loop, at least 55 degrees).
 
 Four planted faults are caught in the same run:
 
 | Fault | Caught by |
 |---|---|
-| tests/faults/trim_leg_length.patch, one trim leg unit 57 um long | trim_table_step, @F_TRIM@ |
-| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, @F_CHOP@ |
-| tests/faults/sar_cmpq_not_inverted.patch, the swapped pass uses CMPQ without inverting it | sar_bench, @F_SAR@ |
+| tests/faults/trim_leg_length.patch, one trim leg unit 57 um long | trim_table_step, 5.061 mV (at most 2) at ff_hot |
+| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, 5.65 dB (at least 10) at ff_hot temp=-20 |
+| tests/faults/sar_cmpq_not_inverted.patch, the swapped pass uses CMPQ without inverting it | sar_bench, 11200 (at most 0) at tt |
 | tests/faults/ota_dummy_drain.patch, input-pair dummies tied to the pair's drain | the OTA's LVS |
 
 The project's own rows hold the comparator's decision sense and its swap, the
@@ -84,19 +104,28 @@ with another bench.
 
 | Parameter | Block run | tt value |
 |---|---|---|
-| G_c | mixer transient, 20 LO cycles at each RF phase, OP/ON held at VCM | @GC@ mS |
-| R_f, C_f | operating point of the channel and of one Cf unit | @RF@ ohm, @CF@ pF |
-| T | TIA loop gain at 10 Hz by double injection, quads held | @T@ dB |
-| S_w, S_f | .noise of the load alone, chopper held, at 100 Hz to 100 kHz | @SW@ and @SF@ pA/rtHz (at 100 Hz) |
-| eps | load transient with the chopper running and a DC current at D1 | @EPS@ |
+| G_c | mixer transient, 20 LO cycles at each RF phase, OP/ON held at VCM | 6.465 mS |
+| R_f, C_f | operating point of the channel and of one Cf unit | 2197 ohm, 18.18 pF |
+| T | TIA loop gain at 10 Hz by double injection, quads held | 66.9 dB |
+| S_w, S_f | .noise of the load alone, chopper held, at 100 Hz to 100 kHz | 17.9 and 1683 pA/rtHz (at 100 Hz) |
+| eps | load transient with the chopper running and a DC current at D1 | 4.2e-06 |
 | code table | 64-code DC sweep of the sample | offset bench |
 | v_cmp | the comparator's own block run | offset bench |
 
 `make spectrum` runs a 1 MHz baseband tone through the model in time at tt
 and writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
 calibration on the model with that corner's block runs and prints the codes
-of both passes, the mean code and the residual. Their last figures are in
-section 1.4.
+of both passes, the mean code and the residual. Their last runs, on commit
+12ad9cd, are summarised below. The model is linear and noiseless in time, so
+the spectrum's largest spur is its numerical floor. On nominal devices the
+running offset at code 32 is small, and both passes end one code below 32,
+because the search keeps a code only where the output lies below zero.
+
+| Target | Figures |
+|---|---|
+| make spectrum | fundamental -17.22 dBV (10 mV EMF), largest spur -209 dBc |
+| make cal CORNER=ss_cold | offset before trim 0.044 mV, codes 31 (straight) and 31 (swapped), mean code 31, residual -1.26 mV in the model, comparator offset -0.015 mV (its own block run), 255 CPU seconds |
+| make rtl | sar_rtl 0 failures in 700 cases a simulator, 0 unknown outputs, first strobe at cycle 1026; sar_flow setup slack 3.071 ns, hold slack 0.123 ns, no violation, 195 CPU seconds |
 
 ### 1.2 Calibration logic
 
@@ -107,12 +136,12 @@ sar_rtl bench closes it on the model in Verilator and Icarus over 700 cases a
 simulator (offsets across the trim range and about 3 LSB beyond each end,
 comparator offsets of both signs, a linear table and one with a 1.45 LSB carry
 step) against a reference search, and runs an Icarus reset test and the
-hold-off case (first strobe at cycle @STROBE@ after reset release). The
+hold-off case (first strobe at cycle 1026 after reset release). The
 sar_flow bench runs the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk,
 CORNERS = slow fast) and times the routed design at each Liberty corner with a
-5% derate and the 8.16 ns clock: @CELLS@ cells, setup slack @SETUP_SLOW@ ns
-(slow) and @SETUP_FAST@ ns (fast), hold slack @HOLD_SLOW@ ns (slow) and
-@HOLD_FAST@ ns (fast), no route DRC or antenna violation.
+5% derate and the 8.16 ns clock: 244 cells, setup slack 3.071 ns
+(slow) and 4.148 ns (fast), hold slack 0.293 ns (slow) and
+0.123 ns (fast), no route DRC or antenna violation.
 
 ### 1.3 Drawn core
 
@@ -129,21 +158,50 @@ signoff/chop_load.toml, run above).
 
 ### 1.4 CPU
 
-@CPU@
+The whole `.ci/run` of the run above took 25 min 39 s on 8 cores and 174.2
+CPU-minutes (172 min 36 s user, 1 min 38 s system), against a budget of 30
+minutes and 200 CPU-minutes. signoff runs one simulation a core. The machine
+of this run (8 cores of an Intel Xeon at 2.0 GHz) takes about 1.9 times the
+CPU of the machine that set the budget for the same transient: the start-up
+runs, which did not change, took 1626 s against 605 s. The CPU of each bench
+in this run is given below. Command benches print the CPU of all their child
+processes (cpu_s); the start-up deck prints ngspice's transient time
+(tran_cpu_s).
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+|---|---|---|---|
+| offset | 15 | 5951 | 426 |
+| startup (transient time) | 6 | 1626 | 291 |
+| conversion | 3 | 1485 | 509 |
+| sar_flow | 1 | 181 | 181 |
+| chop | 9 | 78 | 10 |
+| sar_rtl | 1 | 27 | 27 |
+| trim_table | 3 | 6 | 2 |
+| everything else (loops, comparator, headroom, start-up outside its transient, layout, DRC, LVS, extraction, faults, unit tests) | | about 1100, by difference | |
+
+Two earlier clean-clone runs on this machine missed the budget. With six
+simulations at once and each conversion transient taking both RF phases from
+the held start (0.77 us), a run took 34 min 36 s and 191.6 CPU-minutes. With
+eight at once it took 31 min 40 s and 210.8 CPU-minutes, because each
+simulation ran about 15% slower beside seven others. The conversion bench now
+starts each phase at the model's predicted output
+(doc/failures/ci-budget-slower-machine.rst).
 
 ### 1.5 Accuracy of the shorter runs
 
-Each channel transient now starts near its running offset: the mean of the
-four held quad states is imposed on the operating point by a bench current
-that falls to zero in the first 100 ps (ngrun.settled_start), and the trimmed
-run also takes the residual that the untrimmed run measured. The offset
-transients end 0.25 and 0.20 us after their start, against 0.41 us before, and
-the conversion bench runs both RF phases in one 0.77 us transient, against two
-of 0.49 us. Start-up stops at 4 us with a 1 ns step ceiling, against 6 us and
-100 ps; its post refuses a settling time within 1 us of the end. In the
-clean-clone run of f6300a5 the two half-window means of every untrimmed offset
-run agreed within 0.059 mV and those of every trimmed run within 0.013 mV,
-against the bench's 0.1 mV tolerance.
+Each channel transient starts near its running offset: the mean of the four
+held quad states is imposed on the operating point by a bench current that
+falls to zero in the first 100 ps (ngrun.settled_start). The trimmed run also
+takes the residual that the untrimmed run measured, and each conversion run
+the output that the model predicts for its RF phase. The offset transients
+end 0.25 and 0.15 us after their start, against 0.41 us at first, and the
+conversion bench runs each RF phase in a 0.21 us transient, against one of
+0.77 us for both phases before and two of 0.49 us at first. Start-up stops at
+4 us with a 1 ns step ceiling, against 6 us and 100 ps; its post refuses a
+settling time within 1 us of the end. In the clean-clone run of f6300a5 the
+two half-window means of every untrimmed offset run agreed within 0.059 mV,
+against the bench's 0.1 mV tolerance, and in the run of a8856ff those of every
+conversion run within 0.051 mV, against 0.3 mV.
 
 The checks of the shorter runs are listed below.
 
@@ -154,10 +212,19 @@ The checks of the shorter runs are listed below.
 | Conversion gain, tt (dB), old bench against new bench, 10 ps ceiling | 23.099 | 23.095 | schematic, circuits of 3ee8043 |
 | Conversion gain, tt (dB), 10 ps against 40 ps ceiling (not taken) | 23.095 | 22.953 | schematic, circuits of 3ee8043 |
 | Start-up settling, tt, 27 C (us), 100 ps against 1 ns ceiling | 1.555 | 1.554 | schematic, circuits of b3f2c3f |
+| Offset after trim, largest change over the 15 samples (mV), trimmed window 18 to 24 against 12 to 18 chopper periods | | 0.031 | extracted, clean-clone runs of 0977128 and a8856ff |
+| Conversion gain, tt (dB), both phases in one 0.77 us run against a run a phase from the model's output | 23.0956 | 23.0999 | extracted, clean-clone runs of d18bd9b and a8856ff |
+| Conversion gain, ss_cold (dB), the same | 23.9636 | 23.9827 | extracted, clean-clone runs of d18bd9b and a8856ff |
+| Conversion gain, ff_hot (dB), the same | 21.9332 | 21.9322 | extracted, clean-clone runs of d18bd9b and a8856ff |
 
 The 40 ps ceiling moved the conversion gain by 0.14 dB, more than the 0.05 dB
-that its accuracy allows, so the conversion bench keeps 10 ps
-(doc/failures/conversion-step-ceiling.rst). The offset bench uses 40 ps.
+that its accuracy allows, and a 20 ps ceiling moved it by 0.075 dB (23.021
+against 23.096 dB at tt, on the circuits of d18bd9b), so the conversion bench
+keeps 10 ps (doc/failures/conversion-step-ceiling.rst). The offset bench uses
+40 ps. An 80 ps ceiling left its transient CPU where it was at ss_cold,
+because the LO edges set the step, and moved no offset by more than 0.02 mV.
+An untrimmed window of 20 to 26 periods failed the 0.1 mV check in one sample
+at ss_cold (0.12 mV), so the untrimmed run keeps 24 to 30.
 
 ## 2 Commands
 
