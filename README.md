@@ -32,7 +32,8 @@ its parameters from block runs at each corner. At start-up the SAR logic
 comparator inputs straight and swapped, and applies the mean code.
 
 The datasheet, doc/datasheet.rst, is generated from the signoff runs by
-`make datasheet`.
+`make datasheet`. The committed one was written from the runs of the
+clean-clone CI run of a8856ff, copied into build/signoff.
 
 ## 1 Results
 
@@ -116,7 +117,7 @@ with another bench.
 and writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
 calibration on the model with that corner's block runs and prints the codes
 of both passes, the mean code and the residual. Their last runs, on commit
-12ad9cd, are summarised below. The model is linear and noiseless in time, so
+a8856ff, are summarised below. The model is linear and noiseless in time, so
 the spectrum's largest spur is its numerical floor. On nominal devices the
 running offset at code 32 is small, and both passes end one code below 32,
 because the search keeps a code only where the output lies below zero.
