@@ -155,12 +155,6 @@ def span_margin(before, table, start):
     return min(max(offsets), -min(offsets))
 
 
-def nearest_code(before, table, start):
-    """The code whose predicted offset lies nearest zero; ties go to the lower code."""
-    offsets = reachable(before, table, start)
-    return min(range(len(offsets)), key=lambda code: (abs(offsets[code]), code))
-
-
 def ladder_step(rf_ohm, ladder_current, codes=64):
     """Output step of the trim, 2 Rf I_ref / 64."""
     return 2 * finite(rf_ohm, "Rf") * finite(ladder_current, "ladder current") / codes

@@ -18,9 +18,9 @@ from ngrun import TCHOP
 # untrimmed run measured, so it starts closer still and can end sooner. With
 # windows of 24 to 30 and 18 to 24 periods the half-window means agreed within
 # 0.06 and 0.014 mV in every sample of a clean CI run. The trimmed window was
-# then moved to 12 to 18 periods (0.02 mV at ss_cold, and after_mv within
-# 0.022 mV of the longer run); an untrimmed window of 20 to 26 periods failed
-# the 0.1 mV check by 0.02 mV at ss_cold.
+# then moved to 12 to 18 periods, and over the 15 samples of two clean CI runs
+# after_mv moved by at most 0.031 mV. An untrimmed window of 20 to 26 periods
+# failed the 0.1 mV check by 0.02 mV at ss_cold.
 WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (12 * TCHOP, 18 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3

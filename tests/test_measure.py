@@ -144,16 +144,14 @@ def test_step_refuses_a_short_or_garbled_table():
         measure.largest_step([0.0, math.nan, 1.0])
 
 
-def test_span_margin_and_code():
+def test_span_margin_and_reachable_offsets():
     table = ladder()
     # 10 mV of offset at code 32 moves to -37..+57.5 mV minus 10, reachable -57..+37.5 around it
     margin = measure.span_margin(10e-3, table, 32)
     assert margin == pytest.approx(min(10e-3 + 31 * 1.5e-3, 32 * 1.5e-3 - 10e-3))
-    code = measure.nearest_code(10e-3, table, 32)
-    assert code == 25
-    assert abs(measure.reachable(10e-3, table, 32)[code]) <= 0.75e-3 + 1e-12
-    # the same offset of the other sign moves the code the other way
-    assert measure.nearest_code(-10e-3, table, 32) == 39
+    assert measure.reachable(10e-3, table, 32)[25] == pytest.approx(10e-3 - 7 * 1.5e-3)
+    # the same offset of the other sign is reached at the mirrored code
+    assert measure.reachable(-10e-3, table, 32)[39] == pytest.approx(-10e-3 + 7 * 1.5e-3)
 
 
 def test_span_margin_goes_negative_out_of_range():

@@ -95,8 +95,8 @@ def test_drain_node_refuses_an_unclear_netlist(tmp_path, text):
 # ==============================================================================
 
 def test_parameter_words_quote_paths_and_write_numbers_in_full():
-    words = model.parameter_words({"TABLE": pathlib.Path("/run/table.txt"), "G_C": -6.4652e-3, "T": 2000})
-    assert words == ['TABLE="/run/table.txt"', "G_C=-6.465200000e-03", "T=2.000000000e+03"]
+    words = model.parameter_words({"TABLE": pathlib.Path("run/table.txt"), "G_C": -6.4652e-3, "T": 2000})
+    assert words == ['TABLE="run/table.txt"', "G_C=-6.465200000e-03", "T=2.000000000e+03"]
 
 
 @pytest.mark.parametrize("value", [None, True, [1.0]])
