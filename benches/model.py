@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import pathlib
+import re
 import subprocess
 
 import ngrun
@@ -11,7 +12,8 @@ from measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ["mixer", "chop_load", "trim", "tia", "comparator", "channel"]
 SAR = ROOT / "rtl" / "sar_trim.sv"
-TIMEOUT = 600
+TIMEOUT = 240
+TROUBLE = re.compile(r"(?i)\b(fatal|error)\b")
 
 
 def sources(top, logic=False):
@@ -34,38 +36,61 @@ def parameter_words(parameters):
     return words
 
 
-def icarus(folder, top, parameters, logic=False):
-    """Compile and run one model testbench in Icarus; returns {name: value} of its printed figures."""
+# ==============================================================================
+# Simulators
+# ==============================================================================
+
+def run(command, folder, what):
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise MeasureError(f"{command[0]} is not installed, so {what} cannot run") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{what} ran past its {TIMEOUT} s time-out") from None
+
+
+def finished(done, what, log):
+    """The output of a simulation that exited cleanly; a $fatal, an error or a non-zero exit raises."""
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    if done.returncode or trouble:
+        raise MeasureError(f"{what} failed: {trouble[0] if trouble else f'exit code {done.returncode}'} (see {log})")
+    return text
+
+
+def simulate_icarus(folder, top, files, parameters):
+    """Compile and run a testbench in Icarus in its own folder; returns what it printed."""
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
     command += [f"-P{top}.{word}" for word in parameter_words(parameters)]
-    command += [str(path) for path in sources(top, logic)]
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    compiled = run(command + [str(path) for path in files], folder, f"iverilog on {top}")
     if compiled.returncode:
         raise MeasureError(f"iverilog failed on {top}: {compiled.stderr.strip()[:400]}")
-    return _values(top, subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT))
+    return finished(run(["vvp", "-n", str(binary)], folder, f"{top} in Icarus"), f"{top} in Icarus", folder / f"{top}.log")
 
 
-def verilator(folder, top, parameters, logic=False):
-    """Build and run one model testbench in Verilator; returns {name: value}."""
+def simulate_verilator(folder, top, files, parameters, flags=()):
+    """Build and run a testbench in Verilator in its own folder; returns what it printed."""
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     build = folder / f"verilator_{top}"
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "--top-module", top,
-               "--Mdir", str(build), "-o", top, "-j", "1"]
+               "--Mdir", str(build), "-o", top, "-j", "1", *flags]
     command += [f"-G{word}" for word in parameter_words(parameters)]
-    command += [str(path) for path in sources(top, logic)]
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    compiled = run(command + [str(path) for path in files], folder, f"verilator on {top}")
     if compiled.returncode:
         raise MeasureError(f"verilator failed on {top}: {compiled.stderr.strip()[:400]}")
-    return _values(top, subprocess.run([str(build / top)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT))
+    return finished(run([str(build / top)], folder, f"{top} in Verilator"), f"{top} in Verilator",
+                    folder / f"{top}_verilator.log")
 
 
-def _values(top, done):
-    text = done.stdout + done.stderr
-    if done.returncode or "fatal" in text.lower():
-        raise MeasureError(f"the model testbench {top} failed: {text.strip()[-400:]}")
-    found = ngrun.values(done.stdout)
+def icarus(folder, top, parameters, logic=False):
+    """One model testbench of benches/model in Icarus; returns {name: value} of its printed figures."""
+    text = simulate_icarus(folder, top, sources(top, logic), parameters)
+    found = ngrun.values(text)
     if not found:
         raise MeasureError(f"the model testbench {top} printed no figures")
     return found

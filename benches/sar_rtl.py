@@ -8,14 +8,12 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import model
 from measure import MeasureError
 
 BENCHES = model.ROOT / "benches" / "rtl"
-TIMEOUT = 240                 # s, each compile or run
 LISTED  = 10                  # failure lines shown from each simulator
 
 # trim tables of the self-check
@@ -24,8 +22,7 @@ LOOP_GAIN = 1.0e3
 STEP_V    = 1.47e-3           # V, output step of the linear table
 CARRY     = 1.45              # LSB, step from code 31 to 32
 
-FIGURE  = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
-TROUBLE = re.compile(r"(?i)\b(fatal|error)\b")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 
 
 # ==============================================================================
@@ -74,55 +71,11 @@ def failure_lines(text):
     return [line.strip() for line in text.splitlines() if line.strip().startswith("failure:")]
 
 
-# ==============================================================================
-# Simulators
-# ==============================================================================
-
-def run(command, folder, what):
-    try:
-        return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise MeasureError(f"{command[0]} is not installed, so {what} cannot run") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{what} ran past its {TIMEOUT} s time-out") from None
-
-
-def finished(done, what, folder):
-    """The output of a simulation that exited cleanly; a $fatal, an error or a non-zero exit raises."""
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-    if done.returncode or trouble:
-        raise MeasureError(f"{what} failed: {trouble[0] if trouble else f'exit code {done.returncode}'} "
-                           f"(see {folder / 'run.log'})")
-    return text
-
-
-def icarus(folder, top, files, parameters):
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
-    command += [f"-P{top}.{word}" for word in model.parameter_words(parameters)]
-    compiled = run(command + [str(path) for path in files], folder, f"iverilog on {top}")
-    if compiled.returncode:
-        raise MeasureError(f"iverilog failed on {top}: {compiled.stderr.strip()[:400]}")
-    return finished(run(["vvp", "-n", str(binary)], folder, f"{top} in Icarus"), f"{top} in Icarus", folder)
-
-
 # Module inlining and loop unrolling are off and the C++ is built at -O0,
 # because the ten lanes of the self-check otherwise make 5 MB of C++ and a
 # minute of compile for a run of well under a second.
-def verilator(folder, top, files, parameters):
-    folder.mkdir(parents=True, exist_ok=True)
-    build = folder / "build"
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "--top-module", top,
-               "--Mdir", str(build), "-o", top, "-j", "1", "-fno-inline", "--unroll-count", "1",
-               "-MAKEFLAGS", "OPT_FAST=-O0", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
-    command += [f"-G{word}" for word in model.parameter_words(parameters)]
-    compiled = run(command + [str(path) for path in files], folder, f"verilator on {top}")
-    if compiled.returncode:
-        raise MeasureError(f"verilator failed on {top}: {compiled.stderr.strip()[:400]}")
-    return finished(run([str(build / top)], folder, f"{top} in Verilator"), f"{top} in Verilator", folder)
+VERILATOR_FLAGS = ("-fno-inline", "--unroll-count", "1", "-MAKEFLAGS", "OPT_FAST=-O0",
+                   "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0")
 
 
 # ==============================================================================
@@ -155,7 +108,9 @@ def self_check(folder):
     files = [model.ROOT / "model" / f"{name}.sv" for name in model.MODEL] + [model.SAR, BENCHES / "sar_check.sv"]
     parameters = tables(folder)
     results = {}
-    for name, simulator in (("icarus", icarus), ("verilator", verilator)):
+    simulators = {"icarus": model.simulate_icarus,
+                  "verilator": lambda *arguments: model.simulate_verilator(*arguments, flags=VERILATOR_FLAGS)}
+    for name, simulator in simulators.items():
         text = simulator(folder / name, "sar_check", files, parameters)
         results[name] = counts(text, ("failures", "cases"), listed="failures")
         for line in failure_lines(text)[:LISTED]:
@@ -173,12 +128,12 @@ def main():
     folder = run_folder()
     checked = self_check(folder)
 
-    text = icarus(folder / "reset", "sar_reset", [model.SAR, BENCHES / "sar_reset.sv"], {})
+    text = model.simulate_icarus(folder / "reset", "sar_reset", [model.SAR, BENCHES / "sar_reset.sv"], {})
     reset = counts(text, ("reset_unknowns", "reset_samples"))
     if reset["reset_samples"] == 0:
         raise MeasureError("the reset test took no samples")
 
-    text = icarus(folder / "holdoff", "sar_holdoff", [model.SAR, BENCHES / "sar_holdoff.sv"], {})
+    text = model.simulate_icarus(folder / "holdoff", "sar_holdoff", [model.SAR, BENCHES / "sar_holdoff.sv"], {})
     holdoff = counts(text, ("holdoff_violations", "first_strobe_cycle"), listed="holdoff_violations")
     for line in failure_lines(text):
         print(f"holdoff {line}")

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
+import model  # noqa: E402
 import sar_rtl  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -64,18 +65,18 @@ def test_failure_lines_must_match_the_count():
 def test_fatal_raises_whatever_the_exit_code(tmp_path):
     done = subprocess.CompletedProcess([], 0, "FATAL: sar_check.sv:101: sar_check: LSB must be positive\n", "")
     with pytest.raises(MeasureError, match="FATAL"):
-        sar_rtl.finished(done, "sar_check in Icarus", tmp_path)
+        model.finished(done, "sar_check in Icarus", tmp_path / "sar_check.log")
 
 
 def test_exit_code_raises(tmp_path):
     done = subprocess.CompletedProcess([], 134, "failures = 0\ncases = 700\n", "")
     with pytest.raises(MeasureError, match="exit code 134"):
-        sar_rtl.finished(done, "sar_check in Verilator", tmp_path)
+        model.finished(done, "sar_check in Verilator", tmp_path / "sar_check.log")
 
 
 def test_missing_simulator_raises(tmp_path):
     with pytest.raises(MeasureError, match="not installed"):
-        sar_rtl.run(["no-such-simulator-binary"], tmp_path, "sar_check")
+        model.run(["no-such-simulator-binary"], tmp_path, "sar_check")
 
 
 def test_bench_needs_its_run_folder(monkeypatch):
