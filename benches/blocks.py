@@ -2,6 +2,7 @@
 # blocks.py   block runs that give the model its parameters
 # ------------------------------------------------------------------------------
 
+import cmath
 import math
 import re
 
@@ -16,7 +17,8 @@ MIXER_PHASE_CYCLES = 20
 LOAD_FREQUENCIES = (100.0, 1e3, 10e3, 100e3)
 FLICKER_REFERENCE = 100.0
 PERTURBATION = 2e-6
-COMMUTATION_PERIODS = (4, 12)
+# from one chopper period after the current steps on, whole periods
+COMMUTATION_PERIODS = (1, 4)
 LOAD_STEP_CEILING = 20e-12
 
 
@@ -31,8 +33,8 @@ def tia_loop(setting):
     level = 0.63 * setting.vdd
     deck += f"""
 * break between the OTA outputs and the feedback side
-Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
-+ AOP AON LCM LCM OCM OCM VDD 0 channel_open
+Xdut  RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
++ AOP AON LCM LCM OCM OCM VDD VDDC 0 channel_open
 Vinp  OUTP  AOP   dc 0 ac 0
 Vinn  OUTN  AON   dc 0 ac 0
 Iinp  0     OUTP  dc 0 ac 0
@@ -89,26 +91,36 @@ print unit
 
 
 def signal_path(setting):
-    """Parameters of the model's signal path at this corner, trim held at code 32."""
+    """Parameters of the model's signal path at this corner, trim held at code 32, and the angle of G_c in degrees."""
     loop = tia_loop(setting)
     # code 32 in the table is its reference, so a table of zeros adds nothing
     table = model.write_table(setting.folder / "table_zero.txt", [0.0] * 64)
-    return {"G_C": mixer_transconductance(setting), "TABLE": table, "I_OS": 0.0,
-            "R_F": loop["r_f"], "C_F": feedback_capacitance(setting), "T": loop["t"]}
+    transconductance = mixer_transconductance(setting)
+    parameters = {"G_C": abs(transconductance), "TABLE": table, "I_OS": 0.0, "R_F": loop["r_f"],
+                  "C_F": feedback_capacitance(setting), "T": loop["t"]}
+    return parameters, math.degrees(cmath.phase(transconductance))
 
 
 # ==============================================================================
 # Mixer: conversion transconductance
 # ==============================================================================
 
-def mixer_transconductance(setting):
-    """G_c from a short mixer transient with OP/ON held at VCM, RF at phase 0 then 180."""
+def mixer_transconductance(setting, defects=None):
+    """G_c as a complex number, from a short mixer transient with OP/ON held at VCM.
+
+    The RF phase steps through 0, 90, 180 and 270 degrees against the pins'
+    LO, 20 LO cycles each. The angle of G_c is the phase at which the RF
+    meets the quad's commutation, mostly the LO drive's delay; the channel
+    benches turn their RF by it, so that phase 0 is the gain's peak.
+    """
     cycles = MIXER_PHASE_CYCLES
-    flip = cycles * TLO
+    span = cycles * TLO
     deck = setting.top("mixer transconductance, outputs held")
-    deck += ngrun.stimulus(setting, chop="held", flip=flip, loads=False)
+    deck += ngrun.stimulus(setting, chop="held", flip=[(span, 90.0), (2 * span, 180.0), (3 * span, 270.0)], loads=False,
+                           defects=defects)
     deck += f"""
 XBIAS IBS   VBMIX VBLOAD VBOTA VCM VDD 0 bias
+XLO   LIP   LIN   LOP   LON   LOC   VDDC  0     lo_drive
 XMIX  RFP   RFN   LOP   LON   OP    ON    VBMIX VDD 0 mixer
 * outputs held at the reference that the load's CMFB sets them to
 Eop   OPH   0     VCM   0     1
@@ -120,31 +132,35 @@ XDL   VBLOAD VBLOAD 0   0     sg13_lv_nmos w=16u l=2u ng=8
 XDO   VBOTA VBOTA 0     0     sg13_lv_nmos w=16u l=2u ng=8
 .save i(vop) i(von)
 .control
-tran 1p {2 * flip:.6e} 0 10p
+tran 1p {4 * span:.6e} 0 10p
 let idiff = i(vop) - i(von)
-meas tran phase_0 avg idiff from={flip / 2:.6e} to={flip:.6e}
-meas tran phase_180 avg idiff from={1.5 * flip:.6e} to={2 * flip:.6e}
-.endc
 """
+    for index in range(4):
+        deck += f"meas tran phase_{index} avg idiff from={(index + 0.5) * span:.6e} to={(index + 1) * span:.6e}\n"
+    deck += ".endc\n"
     found = ngrun.values(ngrun.run(setting, "block_mixer", deck))
-    phase_0, phase_180 = ngrun.need(found, "phase_0", "phase_180")
+    phase_0, phase_90, phase_180, phase_270 = ngrun.need(found, "phase_0", "phase_1", "phase_2", "phase_3")
     # Vop and Von carry the current that the mixer sinks from OP and ON, and
     # i_d is the current into OP less that into ON, so the sign turns
-    return -(phase_0 - phase_180) / 2 / RF_EMF
+    return -complex(phase_0 - phase_180, phase_90 - phase_270) / 2 / RF_EMF
 
 
 # ==============================================================================
 # Load: noise and commutation
 # ==============================================================================
 
-def load_fixture(setting):
-    """The load between its real neighbours, with OP and ON joined by a source that reads their difference current.
+def load_fixture(setting, joined=True):
+    """The load between its real neighbours.
 
     The mixer side is its DC tail current and output resistance, the TIA side
-    Rf and Cf to a held output common mode, as in the load_loop bench. SENSE
-    reads i_d = i(OP) - i(ON) in volts per ampere.
+    Rf and Cf to a held output common mode, as in the load_loop bench. Joined,
+    OP and ON meet in a source, and SENSE reads i_d = i(OP) - i(ON) in volts
+    per ampere. Apart, each output keeps its own Rf and Cf, and the ammeters
+    Vsp and Vsn carry the current into the load's OP and ON.
     """
     vdd = setting.vdd
+    if not joined:
+        return tia_fixture(setting)
     return f"""
 Vdd   VDD   0     {vdd}
 Iib   0     IBS   20u
@@ -175,6 +191,44 @@ Hsense SENSE 0    Vdh   2
 
 Xdut  OP    ON    CHP   CHN   VCM   VBLOAD CMG  CMG   VDD   0     chop_load
 .nodeset v(op)={0.63 * vdd:.4f} v(on)={0.63 * vdd:.4f} v(vcm)={0.63 * vdd:.4f}
+"""
+
+
+def tia_fixture(setting):
+    """The load into the channel's own TIA, whose inputs hold OP and ON as two virtual grounds.
+
+    The ammeters Vsp and Vsn carry the current into the load's OP and ON.
+    The mixer side is its DC tail current and output resistance.
+    """
+    vdd = setting.vdd
+    level = 0.63 * vdd
+    return f"""
+Vdd   VDD   0     {vdd}
+Iib   0     IBS   20u
+Rib   IBS   0     1meg
+Cib   IBS   0     1p
+XBIAS IBS   VBMIX VBLOAD VBOTA VCM VDD 0 bias
+
+* mixer side: its tail, 100:1 from VBMIX, half drawn from each output
+XMTR  VBMIX VBMIX 0     0     sg13_lv_nmos w=8u   l=1u ng=1
+XMT   TL    VBMIX 0     0     sg13_lv_nmos w=848u l=1u ng=106
+Vtl   TL    0     0.22
+Fmp   OPX   0     Vtl   -0.5
+Fmn   ONX   0     Vtl   -0.5
+Rmp   OPX   VCM   20k
+Rmn   ONX   VCM   20k
+
+* TIA, its outputs loaded by the next stage
+XTIA  OPX   ONX   OUTP  OUTN  OUTP  OUTN  VCM   VBOTA OCM   OCM   VDD   0     tia
+Clp   OUTP  0     1p
+Cln   OUTN  0     1p
+
+* an ammeter into each of the load's outputs
+Vsp   OPX   OP    0
+Vsn   ONX   ON    0
+
+Xdut  OP    ON    CHP   CHN   VCM   VBLOAD CMG  CMG   VDD   0     chop_load
+.nodeset v(op)={level:.4f} v(on)={level:.4f} v(vcm)={level:.4f} v(outp)={level:.4f} v(outn)={level:.4f}
 """
 
 
@@ -223,59 +277,114 @@ def flicker_fit(density, reference=FLICKER_REFERENCE):
     return {"s_w": white, "s_f": flicker, "f0": reference, "fit_error_db": error}
 
 
-def load_commutation(setting, node):
-    """eps, the share of a DC current at one source's drain that reaches the output with the chopper running.
+def load_commutation(setting, node, mode="pin", chop_duty=ngrun.CHOP_DUTY):
+    """eps, the share of a DC current at one source's drain that reaches the outputs with the chopper running.
 
-    The current is added at the source's drain (D1) with both signs, and the
-    difference of the two runs cancels what does not depend on it. The share
-    that reaches the output with the chopper held is returned beside it.
+    The load is driven through chop_drive by the bench's chopper pins with
+    their defects (pin mode), or by the divider from the LO through lo_drive
+    (divider mode), and OP and ON stay apart. The current steps on at the
+    start of the transient, from an operating point without it, with both
+    signs in two runs, and the difference of the two cancels what does not
+    depend on it. The share that reaches the outputs with the chopper held
+    is returned beside it.
     """
-    clocks = ngrun.clock_pulses(setting)
+    clocks = ngrun.clock_pulses(setting, chop_duty=chop_duty)
     start, stop = (periods * TCHOP for periods in COMMUTATION_PERIODS)
-    deck = setting.top("load commutation, chopper running") + load_fixture(setting)
+    vdd = setting.vdd
+    if mode == "pin":
+        lo = f"Vlip  LIPS  0     {vdd}\nVlin  LINS  0     0\nVsel  CHSEL 0     0\n"
+    elif mode == "divider":
+        lo = (f"Vlip  LIPS  0     pulse({' '.join(clocks['vlip'])})\n"
+              f"Vlin  LINS  0     pulse({' '.join(clocks['vlin'])})\n"
+              # the operating point sees the chopper held by its pins
+              f"Vsel  CHSEL 0     pwl(0 0 100p {vdd})\n")
+    else:
+        raise MeasureError(f"unknown chopper mode {mode!r}")
+    deck = setting.top(f"load commutation, chopper running, {mode} mode") + load_fixture(setting, joined=False)
     deck += f"""
-Vchp  CHPS  0     pulse({' '.join(clocks['vchp'])})
-Vchn  CHNS  0     pulse({' '.join(clocks['vchn'])})
-Rchp  CHPS  CHP   100
-Rchn  CHNS  CHN   100
-Ipert 0     {node} dc {PERTURBATION}
-.save v(sense)
+* chopper pins, LO pins and the drive cells
+Vcip  CIPS  0     pulse({' '.join(clocks['vcip'])})
+Vcin  CINS  0     pulse({' '.join(clocks['vcin'])})
+Rcip  CIPS  CIP   100
+Rcin  CINS  CIN   100
+{lo}Rlip  LIPS  LIP   50
+Rlin  LINS  LIN   50
+XLO   LIP   LIN   LOP   LON   LOC   VDD   0     lo_drive
+XCHD  CIP   CIN   CHSEL LOC   CHP   CHN   VDD   0     chop_drive
+* the quad gates that lo_drive carries
+Clop  LOP   0     0.3p
+Clon  LON   0     0.3p
+
+Ipert 0     {node} dc 0 pwl(0 0 100p {PERTURBATION})
+.save i(vsp) i(vsn)
 .control
+alter ipert dc = {PERTURBATION}
 op
-let held_plus = v(sense)
+let held_plus = i(vsn) - i(vsp)
 set held_plus = $&held_plus
-tran 1p {stop:.6e} 0 {LOAD_STEP_CEILING:.3e}
-meas tran running_plus avg v(sense) from={start:.6e} to={stop:.6e}
 alter ipert dc = {-PERTURBATION}
 op
-let held_swing = $held_plus - v(sense)
+let held_swing = $held_plus - (i(vsn) - i(vsp))
 print held_swing
+alter ipert dc = 0
 tran 1p {stop:.6e} 0 {LOAD_STEP_CEILING:.3e}
-meas tran running_minus avg v(sense) from={start:.6e} to={stop:.6e}
+let idiff = i(vsn) - i(vsp)
+meas tran running_plus avg idiff from={start:.6e} to={stop:.6e}
+alter @ipert[pwl] = [ 0 0 100p {-PERTURBATION} ]
+tran 1p {stop:.6e} 0 {LOAD_STEP_CEILING:.3e}
+let idiff = i(vsn) - i(vsp)
+meas tran running_minus avg idiff from={start:.6e} to={stop:.6e}
+rusage trantime
 .endc
 """
-    found = ngrun.values(ngrun.run(setting, "block_load_commutation", deck))
+    found = ngrun.values(ngrun.run(setting, f"block_load_commutation_{mode}", deck))
     held, plus, minus = ngrun.need(found, "held_swing", "running_plus", "running_minus")
     return abs(plus - minus) / (2 * PERTURBATION), held / (2 * PERTURBATION)
 
 
-def drain_node(setting, instance="xdut"):
-    """The load's D1 net as ngspice names it, found in the netlist by its switch to OP gated by CHN."""
+def chop_load_body(setting):
+    """(ports, device lines) of chop_load in the netlist, continuation lines joined."""
     text = setting.netlist.read_text(errors="replace")
     body = re.search(r"(?ims)^\.subckt\s+chop_load\s+(.*?)^\.ends", text)
     if not body:
         raise MeasureError("the netlist holds no chop_load")
     lines = body[1].replace("\n+", " ").split("\n")
-    ports = lines[0].split()
-    if "CHN" not in [port.upper() for port in ports] or "OP" not in [port.upper() for port in ports]:
-        raise MeasureError("chop_load has no OP or CHN port")
-    found = set()
-    for line in lines[1:]:
-        words = line.split()
+    return [port.upper() for port in lines[0].split()], [line.split() for line in lines[1:] if line.strip()]
+
+
+def drain_nodes(setting):
+    """The load's D1 and D2 nets, found in the netlist by their switches gated by CHN to OP and to ON."""
+    ports, lines = chop_load_body(setting)
+    if not {"CHN", "OP", "ON"} <= set(ports):
+        raise MeasureError("chop_load has no OP, ON or CHN port")
+    found = {"OP": set(), "ON": set()}
+    for words in lines:
         if len(words) > 5 and words[0][0] in "xXmM" and "pmos" in words[5].lower() and words[2].upper() == "CHN":
             ends = {words[1], words[3]}
-            if "OP" in {end.upper() for end in ends}:
-                found |= {end for end in ends if end.upper() != "OP"}
-    if len(found) != 1:
-        raise MeasureError(f"chop_load has {len(found)} nets switched to OP by CHN, not one")
-    return f"{instance}.{found.pop().lower()}"
+            for output in found:
+                if output in {end.upper() for end in ends}:
+                    found[output] |= {end for end in ends if end.upper() != output}
+    if any(len(nets) != 1 for nets in found.values()):
+        raise MeasureError(f"chop_load has {len(found['OP'])} nets switched to OP and {len(found['ON'])} to ON by CHN, not one each")
+    return found["OP"].pop().lower(), found["ON"].pop().lower()
+
+
+def drain_node(setting, instance="xdut"):
+    """The load's D1 net as ngspice names it below the given instance."""
+    return f"{instance}.{drain_nodes(setting)[0]}"
+
+
+def load_sources(setting):
+    """{device name below the load instance: its D net} of the PMOS sources between VDD and D1 or D2."""
+    d1, d2 = drain_nodes(setting)
+    _, lines = chop_load_body(setting)
+    found = {}
+    for words in lines:
+        if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sg13_lv_pmos" and words[2].upper() not in ("CHP", "CHN"):
+            ends = {words[1].lower(), words[3].lower()}
+            for net in (d1, d2):
+                if ends == {"vdd", net}:
+                    found[f"{words[0].lower()}.nsg13_lv_pmos"] = net
+    if len([net for net in found.values() if net == d1]) < 1 or len([net for net in found.values() if net == d2]) < 1:
+        raise MeasureError(f"no PMOS source found between VDD and each of {d1} and {d2}")
+    return found

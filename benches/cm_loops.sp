@@ -4,8 +4,8 @@
 .include held.sp
 
 * breaks between each CMFB amplifier output (CMO) and the node it drives (CMG)
-Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
-+ OUTP OUTN LCMO LCMG OCMO OCMG VDD 0 channel_open
+Xdut  RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
++ OUTP OUTN LCMO LCMG OCMO OCMG VDD VDDC 0 channel_open
 
 * common-mode guess for the operating point; the TIA also has a latched state near VSS
 .nodeset v(outp)={0.63*vdd} v(outn)={0.63*vdd} v(xdut.op)={0.63*vdd} v(xdut.on)={0.63*vdd} v(xdut.vcm)={0.63*vdd}

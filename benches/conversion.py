@@ -9,11 +9,12 @@ import sys
 
 import blocks
 import chop
+import drive
 import measure
 import model
 import ngrun
 from measure import MeasureError
-from ngrun import RF_EMF, TCHOP
+from ngrun import RF_EMF, TCHOP, TLO
 
 # ==============================================================================
 # Run plan
@@ -33,42 +34,178 @@ STOP = 212e-9
 # a 40 ps ceiling moved gain_db by 0.14 dB at tt, because the LO edges are 40 ps
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
+# LO periods at the end of the window over which the quad gates' overlap is read
+OVERLAP_PERIODS = 8
 LO_DUTY_ERROR = 0.02
 KELVIN_OFFSET = 273.15
+
+# Zin across OP/ON with the TIA loop open and the clocks running. A floating
+# source forces OP - ON, so that the node settles within a chopper period; an
+# OUTP - OUTN step would wait on Rf with Cf and the mixer's output capacitor,
+# about 33 ns. Means over whole chopper periods, one period after each step.
+IMPEDANCE_STEP = 5e-3
+IMPEDANCE_SWITCH = 3 * TCHOP
+IMPEDANCE_WINDOWS = ((1 * TCHOP, 3 * TCHOP), (4 * TCHOP, 6 * TCHOP))
+IMPEDANCE_CEILING = 20e-12
 
 # RF side of the noise estimate: the source, coupling, gate bias, pair and tail
 RF_SIDE = re.compile(r"^(rrf[pn]|n\.xdut\.xch\.xmix\.(xcc|xrg|xmg|xmt|xmr)\w*\.)", re.I)
 PAIR = re.compile(r"^n\.xdut\.xch\.xmix\.xmg\w*\.", re.I)
 LOAD = re.compile(r"^n\.xdut\.xch\.xload\.", re.I)
+OTA = re.compile(r"^n\.xdut\.xch\.xtia\.xa\.", re.I)
 
 
-def transient(setting, phase, predicted):
-    """Settled output, supply current and the two comparator decisions at one RF phase."""
-    deck = setting.top(f"conversion transient, RF phase {phase}")
-    deck += ngrun.stimulus(setting, phase=phase, strobes=STROBES, swaps=SWAPS)
+def overlap_cost_db(overlap, period=TLO):
+    """Gain of a commutation whose phases both conduct for the overlap at each crossing, against an ideal one, dB.
+
+    During the overlap the RF current splits between the outputs, which is a
+    dead zone of that width at each crossing of the square wave; its
+    fundamental falls as cos(pi overlap / period).
+    """
+    overlap = measure.finite(overlap, "overlap")
+    if not 0 <= overlap < period / 2:
+        raise MeasureError(f"an overlap of {overlap:g} s does not fit an LO period of {period:g} s")
+    return 20 * math.log10(math.cos(math.pi * overlap / period))
+
+
+def headroom_probes(setting):
+    """Nets and devices of the running headroom: the gm pair, its tail and the load's sources.
+
+    Returns {group: [(vds expression, vdsat device)]}, the VDS written from
+    node voltages so that it does not depend on which end a drawn device
+    calls its drain.
+    """
+    mixer = "xdut.xch.xmix"
+    load = "xdut.xch.xload"
+    groups = {"pair": [(f"v({mixer}.sp) - v({mixer}.tl)", f"n.{mixer}.xmg1.nsg13_lv_nmos"),
+                       (f"v({mixer}.sn) - v({mixer}.tl)", f"n.{mixer}.xmg2.nsg13_lv_nmos")],
+              "tail": [(f"v({mixer}.tl)", f"n.{mixer}.xmt.nsg13_lv_nmos")],
+              "load": [(f"{setting.vdd} - v({load}.{net})", f"n.{load}.{device}")
+                       for device, net in sorted(blocks.load_sources(setting).items())]}
+    return groups
+
+
+def running_headroom(path, groups, vdsat, window):
+    """Smallest VDS - VDSAT of each group over the window, and the share of it spent below zero.
+
+    path is a wrdata file of the probes' VDS in the order of groups, vdsat
+    the operating point's VDSAT of each probe in that order.
+    """
+    names = [(group, index) for group, probes in groups.items() for index in range(len(probes))]
+    times, columns = measure.read_columns(path, len(names))
+    start, end = window
+    picked = [index for index, time in enumerate(times) if start <= time <= end]
+    if len(picked) < 10:
+        raise MeasureError(f"{path.name} holds only {len(picked)} points in the headroom window")
+    result = {}
+    for group in groups:
+        margins = []
+        for column, (name, _) in enumerate(names):
+            if name != group:
+                continue
+            margins.append([columns[column][index] - abs(vdsat[column]) for index in picked])
+        worst = [min(values) for values in zip(*margins)]
+        spans = [times[index + 1] - times[index] for index in picked[:-1]]
+        below = sum(span for span, value in zip(spans, worst) if value < 0)
+        result[group] = (min(worst), below / (times[picked[-1]] - times[picked[0]]))
+    return result
+
+
+def transient(setting, phase, predicted, groups, mode="pin"):
+    """Settled output, supply current, running headroom and the two comparator decisions at one RF phase."""
+    deck = setting.top(f"conversion transient, RF phase {phase:.1f}")
+    deck += ngrun.stimulus(setting, phase=phase, strobes=STROBES, swaps=SWAPS, mode=mode)
     deck += ngrun.channel(setting)
     start, end = WINDOW
     middle = (start + end) / 2
-    deck += "\n.save v(outp) v(outn) i(vdd) v(cmpq)\n.control\n" + ngrun.settled_start(setting, predicted)
+    probes = [probe for group in groups.values() for probe in group]
+    nodes = sorted({node for expression, _ in probes for node in re.findall(r"v\([^)]*\)", expression)})
+    nodes += ["v(xdut.xch.lop)", "v(xdut.xch.lon)"]
+    name = f"tran_{mode}_{round(phase) % 360}"
+    deck += f"\n.save v(outp) v(outn) i(vdd) i(vddc) v(cmpq) {' '.join(nodes)}\n.control\n" + ngrun.settled_start(setting, predicted)
+    deck += "".join(f"let vdsat_{index} = @{device}[vdss]\nprint vdsat_{index}\n" for index, (_, device) in enumerate(probes))
     deck += f"""tran 1p {STOP:.6e} 0 {STEP_CEILING:.3e}
 let vod = v(outp) - v(outn)
 meas tran out_first avg vod from={start:.6e} to={middle:.6e}
 meas tran out_second avg vod from={middle:.6e} to={end:.6e}
 meas tran idd avg i(vdd) from={start:.6e} to={end:.6e}
+meas tran idd_drive avg i(vddc) from={start:.6e} to={end:.6e}
 meas tran q_straight find v(cmpq) at={STROBES[0] + 10e-9:.6e}
 meas tran q_swapped find v(cmpq) at={STROBES[1] + 10e-9:.6e}
-rusage traniter tranpoints trantime
-.endc
 """
-    text = ngrun.run(setting, f"tran_{phase}", deck)
+    deck += "".join(f"let vds_{index} = {expression}\n" for index, (expression, _) in enumerate(probes))
+    deck += f"wrdata {name}_vds.dat {' '.join(f'vds_{index}' for index in range(len(probes)))}\n"
+    deck += f"wrdata {name}_lo.dat v(xdut.xch.lop) v(xdut.xch.lon)\n"
+    deck += "rusage traniter tranpoints trantime\n.endc\n"
+    text = ngrun.run(setting, name, deck)
     points = re.search(r"(?im)^\s*Transient timepoints\s*=\s*(\d+)", text)
     if not points:
         raise MeasureError("the transient log lacks its step count")
-    first, second, idd, straight, swapped = ngrun.need(ngrun.values(text), "out_first", "out_second", "idd",
-                                                       "q_straight", "q_swapped")
-    return {"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd,
-            "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2),
+    found = ngrun.values(text)
+    first, second, idd, drive, straight, swapped = ngrun.need(found, "out_first", "out_second", "idd",
+                                                              "idd_drive", "q_straight", "q_swapped")
+    vdsat = ngrun.need(found, *(f"vdsat_{index}" for index in range(len(probes))))
+    headroom = running_headroom(setting.folder / f"{name}_vds.dat", groups, vdsat, (end - TCHOP, end))
+    times, columns = measure.read_columns(setting.folder / f"{name}_lo.dat", 2)
+    times, (lop, lon) = drive.window(times, columns, end - OVERLAP_PERIODS * TLO, end)
+    overlap = drive.overlap(times, lop, lon, setting.vdd, TLO)
+    return {"overlap": overlap,"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd, "drive": -drive,
+            "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2), "headroom": headroom,
             "cpu": ngrun.transient_seconds(text), "points": int(points[1])}
+
+
+def impedance_source(plus, minus, step=IMPEDANCE_STEP, switch=IMPEDANCE_SWITCH):
+    """The floating source across OP/ON: +step until the switch, then -step."""
+    return f"Vzin  {plus} {minus} dc {step:.4e} pwl(0 {step:.4e} {switch:.6e} {step:.4e} {switch + 100e-12:.6e} {-step:.4e})\n"
+
+
+def impedance_control(step=IMPEDANCE_STEP, windows=IMPEDANCE_WINDOWS, ceiling=IMPEDANCE_CEILING):
+    """Control lines: the held change of i(vzin) from a DC sweep, then the running one from a transient."""
+    (first_start, first_end), (second_start, second_end) = windows
+    return f"""dc vzin {-step:.4e} {step:.4e} {2 * step:.4e}
+let zin_held_di = i(vzin)[1] - i(vzin)[0]
+print zin_held_di
+tran 1p {second_end:.6e} 0 {ceiling:.3e}
+meas tran zin_plus avg i(vzin) from={first_start:.6e} to={first_end:.6e}
+meas tran zin_minus avg i(vzin) from={second_start:.6e} to={second_end:.6e}
+let zin_run_di = zin_plus - zin_minus
+print zin_run_di
+"""
+
+
+def input_impedance(setting):
+    """Held and running Zin, k and noise gain at OP/ON, with the TIA loop open at AOP/AON.
+
+    The OTA's outputs see the next stage's 1 pF and OUTP/OUTN are held at the
+    OTA's output common mode, VCM, by bench sources.
+    """
+    level = 0.63 * setting.vdd
+    deck = setting.top("input impedance at OP/ON, TIA loop open, clocks running")
+    deck += ngrun.stimulus(setting, rf=0, loads=False, start_aid=False)
+    deck += f"""
+Xdut  RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS
++ AOP AON LCM LCM OCM OCM VDD VDDC 0 channel_open
+Cap   AOP   0     1p
+Can   AON   0     1p
+Eoutp OUTP  0     xdut.vcm 0 1
+Eoutn OUTN  0     xdut.vcm 0 1
+{impedance_source("xdut.op", "xdut.on")}.nodeset v(xdut.op)={level:.4f} v(xdut.on)={level:.4f} v(xdut.vcm)={level:.4f}
+.save i(vzin)
+.control
+op
+let rf_p = @n.xdut.xtia.xrfp.nr1[r_ac]
+let rf_n = @n.xdut.xtia.xrfn.nr1[r_ac]
+print rf_p rf_n
+{impedance_control()}rusage trantime
+.endc
+"""
+    text = ngrun.run(setting, "impedance", deck)
+    rf_p, rf_n, held, running = ngrun.need(ngrun.values(text), "rf_p", "rf_n", "zin_held_di", "zin_run_di")
+    rf_ohm = (rf_p + rf_n) / 2
+    # i(vzin) flows from OP through the source, so the current into OP turns sign
+    return {"held": measure.input_impedance(2 * IMPEDANCE_STEP, -held, rf_ohm),
+            "running": measure.input_impedance(2 * IMPEDANCE_STEP, -running, rf_ohm),
+            "cpu": ngrun.transient_seconds(text)}
 
 
 def held_quads(setting, title):
@@ -111,11 +248,14 @@ print all
     return text
 
 
-def noise_estimate(setting, gain, baseband_text, rf_text, load_output):
+def noise_estimate(setting, gain, baseband_text, rf_text, load_output, ota_scale=1.0):
     """Input-referred noise at 100 kHz, nV/rtHz, as the sum of its terms.
 
     load_output is the chopped load's output noise at 100 kHz from the model,
     V/rtHz, which stands in for the load's devices of the held-quad run.
+    ota_scale is the running noise gain over the held one, which the OTA's
+    devices take; the held run shows neither the chopper's nor the quad's
+    conductance across OP/ON.
     """
     kelvin = setting.temp + KELVIN_OFFSET
     found = ngrun.values(baseband_text)
@@ -128,10 +268,12 @@ def noise_estimate(setting, gain, baseband_text, rf_text, load_output):
     source_terms = {name: value for name, value in rf_terms.items() if name.lower().startswith("rrf")}
     if len(source_terms) != 2 or not any(PAIR.search(name) for name in rf_terms):
         raise MeasureError("the RF-side noise lacks the source or the pair")
-    bb_terms = {name: value for name, value in baseband.items() if not RF_SIDE.search(name) and not LOAD.search(name)}
+    bb_terms = {name: value for name, value in baseband.items()
+                if not RF_SIDE.search(name) and not LOAD.search(name) and not OTA.search(name)}
+    ota_terms = {name: value for name, value in baseband.items() if OTA.search(name)}
     held_load = {name: value for name, value in baseband.items() if LOAD.search(name)}
-    if not bb_terms or not held_load:
-        raise MeasureError("the baseband noise lacks the load or the other baseband devices")
+    if not bb_terms or not held_load or not ota_terms:
+        raise MeasureError("the baseband noise lacks the load, the OTA or the other baseband devices")
 
     pair_flicker = {}
     for name in baseband:
@@ -147,6 +289,7 @@ def noise_estimate(setting, gain, baseband_text, rf_text, load_output):
     terms = {
         "rf": measure.rf_side_noise(rf_terms, transfer),
         "baseband": measure.baseband_noise(bb_terms, gain),
+        "ota": measure.baseband_noise(ota_terms, gain) * measure.finite(ota_scale, "OTA noise gain ratio"),
         "switching": switching * rf_ohm / gain,
         "pair_flicker_leak": measure.baseband_noise(pair_flicker, gain) * 2 * LO_DUTY_ERROR,
         "load_chopped": measure.baseband_noise({"load": load_output}, gain),
@@ -177,43 +320,88 @@ def print_noise(noise, terms, source, held_load, model_load):
     print(f"noise_load_model_unchopped_nv = {model_load * 1e9:.4f}")
 
 
-def noise_only(setting, gain_db):
-    """The noise estimate alone, referred through a given conversion gain."""
+def noise_only(setting, gain_db, ota_scale=None):
+    """The noise estimate alone, referred through a given conversion gain.
+
+    ota_scale, the running over the held noise gain, is measured unless it is
+    given.
+    """
     gain = 10 ** (gain_db / 20)
-    parameters = blocks.signal_path(setting)
+    parameters, _ = blocks.signal_path(setting)
     chopped, unchopped, _ = load_output_noise(setting, parameters)
-    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped)
+    impedance = None
+    if ota_scale is None:
+        impedance = input_impedance(setting)
+        ota_scale = impedance["running"]["noise_gain"] / impedance["held"]["noise_gain"]
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, ota_scale)
     print_noise(noise, terms, source, held, unchopped / gain)
+    if impedance:
+        print_impedance(impedance)
+    else:
+        print(f"note: the OTA's noise gain ratio was given as {ota_scale:g}")
+
+
+def print_impedance(impedance):
+    print("note: Zin is read across OP/ON with the TIA loop open at AOP/AON and the LO and chopper running; "
+          "k is the share of an OUTP - OUTN step that reaches OP - ON")
+    for state in ("running", "held"):
+        figures = impedance[state]
+        suffix = "" if state == "running" else "_held"
+        print(f"zin{suffix}_ohm = {figures['zin_ohm']:.1f}")
+        print(f"zin_k{suffix} = {figures['k']:.4f}")
+        print(f"noise_gain{suffix} = {figures['noise_gain']:.4f}")
+    print(f"zin_tran_cpu_s = {impedance['cpu']:.1f}")
 
 
 def main(arguments):
     setting = ngrun.Setting()
     if arguments[:1] == ["--noise-only"]:
-        if len(arguments) != 2:
-            raise MeasureError("--noise-only takes the conversion gain in dB")
-        return noise_only(setting, float(arguments[1]))
-    if arguments:
+        if len(arguments) not in (2, 3):
+            raise MeasureError("--noise-only takes the conversion gain in dB and may take the OTA's noise gain ratio")
+        return noise_only(setting, *(float(word) for word in arguments[1:]))
+    if arguments not in ([], ["--divider"]):
         raise MeasureError(f"unknown arguments {arguments}")
-    parameters = blocks.signal_path(setting)
+    mode = "divider" if arguments else "pin"
+    parameters, drive_phase = blocks.signal_path(setting)
     found = model.icarus(setting.folder, "gain", dict(parameters, RF_EMF=RF_EMF))
     modelled, model_v0, model_v180 = ngrun.need(found, "model_gain_db", "model_v0_mv", "model_v180_mv")
-    runs = {0: transient(setting, 0, model_v0 * 1e-3), 180: transient(setting, 180, model_v180 * 1e-3)}
+    groups = headroom_probes(setting)
+    runs = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups, mode)
+            for phase, predicted in ((0, model_v0), (180, model_v180))}
     cpu = runs[0]["cpu"] + runs[180]["cpu"]
     points = runs[0]["points"] + runs[180]["points"]
     v0, v180 = runs[0]["out"], runs[180]["out"]
     gain_db = measure.gain_db(v0, v180, RF_EMF)
     gain = 10 ** (gain_db / 20)
     idd = (runs[0]["idd"] + runs[180]["idd"]) / 2
+    drive = (runs[0]["drive"] + runs[180]["drive"]) / 2
+    overlap = (runs[0]["overlap"] + runs[180]["overlap"]) / 2
+    if mode == "divider":
+        print("note: the chopper comes from the LO divider (CHSEL high) from 100 ps on")
+        print(f"gain_db = {gain_db:.4f}")
+        print(f"idd_ma = {idd * 1e3:.4f}")
+        print(f"idd_drive_ma = {drive * 1e3:.4f}")
+        print(f"tran_cpu_s = {cpu:.1f}")
+        print(f"cpu_s = {ngrun.children_cpu():.1f}")
+        return
 
     expected = [(True, False), (False, True)]
     decisions = sum(got == want for phase, pair in zip((0, 180), expected) for got, want in zip(runs[phase]["q"], pair))
 
     chopped, unchopped, load = load_output_noise(setting, parameters)
-    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped)
+    impedance = input_impedance(setting)
+    scale = impedance["running"]["noise_gain"] / impedance["held"]["noise_gain"]
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, scale)
     print(f"v0_mv = {v0 * 1e3:.4f}")
     print(f"v180_mv = {v180 * 1e3:.4f}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
+    print(f"idd_drive_ma = {drive * 1e3:.4f}")
+    print(f"drive_phase_deg = {drive_phase:.2f}")
+    print("note: overlap_cost_db is an estimate: the commutation's fundamental with a dead zone of the overlap at each "
+          "crossing, 20 log10(cos(pi overlap / T_LO))")
+    print(f"lo_overlap_ps = {overlap * 1e12:.2f}")
+    print(f"overlap_cost_db = {overlap_cost_db(overlap):.3f}")
     print("note: model_gain_db is the model's, with G_c, Rf, Cf and T from block runs at this corner")
     print(f"model_gc_ms = {parameters['G_C'] * 1e3:.4f}")
     print(f"model_rf_ohm = {parameters['R_F']:.2f}")
@@ -225,6 +413,14 @@ def main(arguments):
     print(f"model_error_db = {abs(modelled - gain_db):.4f}")
     print(f"model_load_eps = {load['EPS']:.4e}")
     print_noise(noise, terms, source, held, unchopped / gain)
+    print_impedance(impedance)
+    print("note: running headroom is VDS - VDSAT over the last chopper period of the window, VDSAT from the operating point")
+    for group in groups:
+        worst = min(runs[phase]["headroom"][group][0] for phase in runs)
+        share = max(runs[phase]["headroom"][group][1] for phase in runs)
+        print(f"run_headroom_{group}_mv = {worst * 1e3:.2f}")
+        print(f"run_headroom_{group}_below_pct = {share * 100:.2f}")
+    print(f"run_headroom_mv = {min(runs[phase]['headroom'][group][0] for phase in runs for group in groups) * 1e3:.2f}")
     print(f"cmp_decisions_ok = {decisions}")
     print(f"tran_cpu_s = {cpu:.1f}")
     print(f"tran_points = {points}")

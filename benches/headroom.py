@@ -15,6 +15,8 @@ EXEMPT = {
     "chop_load": ["xmw*"],          # chopper switches, judged by their drop
     "trim": ["xs*", "xi*"],         # steering switches and bit inverters
     "comparator": ["*"],            # dynamic latch, no static stack
+    "lo_drive": ["*"],              # logic gates, judged by the running headroom
+    "chop_drive": ["*"],
 }
 QUAD = "xmq*"
 STATES = [(lo, chop) for lo in ("lop", "lon") for chop in ("chp", "chn")]
@@ -66,8 +68,8 @@ def main():
     lines = []
     vdd = setting.vdd
     for lo, chop in STATES:
-        lines += [f"alter vlop dc = {vdd if lo == 'lop' else 0}", f"alter vlon dc = {0 if lo == 'lop' else vdd}",
-                  f"alter vchp dc = {vdd if chop == 'chp' else 0}", f"alter vchn dc = {0 if chop == 'chp' else vdd}", "op"]
+        lines += [f"alter vlip dc = {vdd if lo == 'lop' else 0}", f"alter vlin dc = {0 if lo == 'lop' else vdd}",
+                  f"alter vcip dc = {vdd if chop == 'chp' else 0}", f"alter vcin dc = {0 if chop == 'chp' else vdd}", "op"]
         for number, (_, _, name, _) in enumerate(found):
             lines.append(f"echo \"dev {lo}{chop} {number} $&@{name}[vds] $&@{name}[vdss] $&@{name}[ids]\"")
     text = ngrun.run(setting, "headroom", deck + ".control\n" + "\n".join(lines) + "\n.endc\n")

@@ -94,6 +94,27 @@ def baseband_noise(contributions, gain):
     return math.sqrt(sum(finite(value, name) ** 2 for name, value in contributions.items())) / gain
 
 
+def input_impedance(step, current, rf_ohm):
+    """Zin across OP/ON, the share k of an OUTP - OUTN step that reaches OP - ON, and the noise gain.
+
+    step is the change of OP - ON that a floating source forced, current the
+    change of the source's mean current over whole chopper periods, and
+    rf_ohm one Rf. With OUTP and OUTN held, the source sees the two Rf in
+    series beside Zin, so 1 / Zin = current / step - 1 / (2 Rf). Then
+    k = Zin / (Zin + 2 Rf), which gives Zin = 2 Rf k / (1 - k), and the OTA's
+    noise gain is 1 + 2 Rf / Zin.
+    """
+    step, current, rf_ohm = finite(step, "voltage step"), finite(current, "current step"), finite(rf_ohm, "Rf")
+    if step == 0 or rf_ohm <= 0:
+        raise MeasureError("the voltage step must be non-zero and Rf positive")
+    conductance = current / step - 1 / (2 * rf_ohm)
+    if conductance <= 0:
+        raise MeasureError(f"the input conductance {conductance:g} S is not positive: the source saw less than 2 Rf")
+    zin = 1 / conductance
+    share = zin / (zin + 2 * rf_ohm)
+    return {"zin_ohm": zin, "k": share, "noise_gain": 1 + 2 * rf_ohm / zin}
+
+
 def device_totals(text):
     """{device: V/rtHz} of an ngspice noise1 listing; partial entries (flicker, idid, ...) are dropped."""
     found = {}
@@ -252,3 +273,31 @@ def running_mean(times, values, window):
 
 def final_mean(times, values, window):
     return running_mean(times, values, window)[-1][1]
+
+
+# ==============================================================================
+# Waveform files
+# ==============================================================================
+
+def read_columns(path, count):
+    """wrdata of several vectors, a time and value pair a vector: (times, [values of each vector])."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} was not written")
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path.name} line {number}: {len(words)} columns, expected {2 * count}")
+        try:
+            numbers = list(map(float, words))
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number") from None
+        times.append(numbers[0])
+        for index in range(count):
+            columns[index].append(numbers[2 * index + 1])
+    if len(times) < 3:
+        raise MeasureError(f"{path.name} holds too few points")
+    return times, columns
+

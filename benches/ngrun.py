@@ -2,6 +2,8 @@
 # ngrun.py   channel stimulus, ngspice runs and log reading
 # ------------------------------------------------------------------------------
 
+import cmath
+import math
 import os
 import pathlib
 import re
@@ -17,6 +19,16 @@ TCHOP = 16 * TLO
 # level, so an operating point sees both quads held (LON and CHN high)
 EDGE = 50e-12
 RF_EMF = 10e-3
+
+# Defects of a real clock source at the pins: edges (0 to 100%), duty error
+# (LIP or CIP high for longer) and skew (LIN or CIN late). A bench may turn a
+# sign where the other one hurts its figure.
+LO_EDGE = 80e-12
+LO_DUTY = 0.02
+LO_SKEW = 10e-12
+CHOP_EDGE = 100e-12
+CHOP_DUTY = 0.01
+CHOP_SKEW = 10e-12
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|too (few|many) parameters")
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -112,35 +124,47 @@ def need(found, *names):
 # ==============================================================================
 
 def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strobes=(), swaps=(), loads=True, flip=None,
-             rf_ac=True):
+             rf_ac=True, mode="pin", defects=None, start_aid=None):
     """Bench sources around the channel: supply, IBIAS, LO, chopper, RF, trim code, comparator controls, loads.
 
     strobes are CMPCLK rising times; swaps are (time, level) steps of SWAP;
     flip turns the RF phase by 180 degrees at that time, a whole number of
     RF periods. rf_ac puts the noise and AC input on the RF sources; a loop
     bench turns it off so that only its own injection drives the loop.
+    mode "divider" takes the chopper from the LO divider from 100 ps on, so
+    that the operating point still sees the chopper held by its pins.
+    phase is the RF phase against the pins' LO; a bench that wants it against
+    the quad's commutation adds the drive's phase (blocks.mixer_transconductance).
     """
     vdd = setting.vdd
-    # phase 0 puts the RF peak in the middle of the LOP-high half period
+    # phase 0 puts the RF peak in the middle of the LIP-high half period
     rf_phase = phase - 360 * FLO * EDGE
     lines = [f"Vdd   VDD   0     {vdd}",
+             "* clock drive supply, through an ammeter",
+             "Vddc  VDD   VDDC  0",
              "* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
              "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
-    clocks = clock_pulses(setting)
+    clocks = clock_pulses(setting, **(defects or {}))
     if lo == "run":
-        lines += ["* LO, 1960 MHz, 40 ps edges, 50 ohm; LOP rises through mid-level at EDGE",
-                  f"Vlop  LOPS  0     pulse({' '.join(clocks['vlop'])})",
-                  f"Vlon  LONS  0     pulse({' '.join(clocks['vlon'])})"]
+        lines += ["* LO, 1960 MHz, 50 ohm a line, with the pin defects; LIP rises through mid-level at EDGE",
+                  f"Vlip  LIPS  0     pulse({' '.join(clocks['vlip'])})",
+                  f"Vlin  LINS  0     pulse({' '.join(clocks['vlin'])})"]
     else:
-        lines += ["* LO held, LOP high", f"Vlop  LOPS  0     {vdd}", "Vlon  LONS  0     0"]
-    lines += ["Rlop  LOPS  LOP   50", "Rlon  LONS  LON   50"]
+        lines += ["* LO held, LOP high", f"Vlip  LIPS  0     {vdd}", "Vlin  LINS  0     0"]
+    lines += ["Rlip  LIPS  LIP   50", "Rlin  LINS  LIN   50"]
     if chop == "run":
-        lines += ["* chopper, LO/16, 100 ps edges, 100 ohm, edges centred on LO edges",
-                  f"Vchp  CHPS  0     pulse({' '.join(clocks['vchp'])})",
-                  f"Vchn  CHNS  0     pulse({' '.join(clocks['vchn'])})"]
+        lines += ["* chopper, LO/16, 100 ohm a line, with the pin defects, edges centred on LO edges",
+                  f"Vcip  CIPS  0     pulse({' '.join(clocks['vcip'])})",
+                  f"Vcin  CINS  0     pulse({' '.join(clocks['vcin'])})"]
     else:
-        lines += ["* chopper held, CHP high", f"Vchp  CHPS  0     {vdd}", "Vchn  CHNS  0     0"]
-    lines += ["Rchp  CHPS  CHP   100", "Rchn  CHNS  CHN   100"]
+        lines += ["* chopper held, CHP high", f"Vcip  CIPS  0     {vdd}", "Vcin  CINS  0     0"]
+    lines += ["Rcip  CIPS  CIP   100", "Rcin  CINS  CIN   100"]
+    if mode == "pin":
+        lines += ["* chopper from the pins", "Vsel  CHSEL 0     0"]
+    elif mode == "divider":
+        lines += ["* chopper from the LO divider after the operating point", f"Vsel  CHSEL 0     pwl(0 0 100p {vdd})"]
+    else:
+        raise MeasureError(f"unknown chopper mode {mode!r}")
     lines += ["* RF source, 100 ohm differential, EMF peak split between the sides"]
     if not rf_ac:
         if rf or flip is not None:
@@ -150,14 +174,7 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
         lines += [f"Vrfp  RFPS  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
                   f"Vrfn  RFNS  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})"]
     else:
-        if abs(flip * FLO - round(flip * FLO)) > 1e-6:
-            raise MeasureError(f"the RF phase flip at {flip:g} s is not on a whole RF period")
-        # a second sine of twice the amplitude from the flip on; before it,
-        # it adds a DC that the mixer's coupling capacitors block
-        lines += [f"Vrfp  RFPX  0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
-                  f"Vrfn  RFNX  0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
-                  f"Vflp  RFPS  RFPX  sin(0 {-rf:.6e} {FLO:.6e} {flip:.9e} 0 {rf_phase:.4f})",
-                  f"Vfln  RFNS  RFNX  sin(0 {rf:.6e} {FLO:.6e} {flip:.9e} 0 {rf_phase:.4f})"]
+        lines += rf_steps(rf, rf_phase, flip)
     lines += ["Rrfp  RFPS  RFP   50", "Rrfn  RFNS  RFN   50"]
     if not 0 <= code <= 63:
         raise MeasureError(f"trim code {code} is out of range")
@@ -171,22 +188,63 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
     lines += ["Rclk  CLKS  CMPCLK 100", "Rswp  SWPS  SWAP  100"]
     if loads:
         lines += ["* next stage and logic input", "Clp   OUTP  0     1p", "Cln   OUTN  0     1p", "Cq    CMPQ  0     10f"]
-    if lo == "run" and chop == "run":
+    if start_aid is None:
+        start_aid = lo == "run" and chop == "run"
+    if start_aid:
         lines += ["* start aid, zero from 100 ps on; settled_start sets its first value",
                   "Istart xdut.xch.op xdut.xch.on pwl(0 0 100p 0)"]
     return "\n".join(lines) + "\n"
 
 
-def clock_pulses(setting):
-    """Pulse words of the LO and chopper sources; each pair starts with LON and CHN high."""
+def rf_steps(rf, rf_phase, flip):
+    """RF sources whose phase steps at given times, each a whole number of RF periods.
+
+    flip is one time (the phase turns by 180 degrees there) or a list of
+    (time, degrees) steps. Each step adds a sine that starts at its time, of
+    the amplitude and phase that turn the sum to the new phase; before its
+    start it adds a DC that the mixer's coupling capacitors block.
+    """
+    steps = [(flip, 180.0)] if isinstance(flip, (int, float)) else list(flip)
+    lines = [f"Vrfp  RFPX0 0     dc 0 ac 0.5 sin(0 {rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})",
+             f"Vrfn  RFNX0 0     dc 0 ac -0.5 sin(0 {-rf / 2:.6e} {FLO:.6e} 0 0 {rf_phase:.4f})"]
+    current = 0.0
+    for index, (when, degrees) in enumerate(steps, 1):
+        if abs(when * FLO - round(when * FLO)) > 1e-6:
+            raise MeasureError(f"the RF phase step at {when:g} s is not on a whole RF period")
+        # new - old phasor of unit amplitude
+        old = cmath.exp(1j * math.radians(current))
+        new = cmath.exp(1j * math.radians(degrees))
+        delta = new - old
+        amplitude, angle = abs(delta), math.degrees(cmath.phase(delta))
+        tail = "S" if index == len(steps) else f"X{index}"
+        lines += [f"Vstp{index} RFP{tail} RFPX{index - 1} sin(0 {amplitude * rf / 2:.6e} {FLO:.6e} {when:.9e} 0 {rf_phase + angle:.4f})",
+                  f"Vstn{index} RFN{tail} RFNX{index - 1} sin(0 {-amplitude * rf / 2:.6e} {FLO:.6e} {when:.9e} 0 {rf_phase + angle:.4f})"]
+        current = degrees
+    return lines
+
+
+def clock_pulses(setting, lo_duty=LO_DUTY, lo_skew=LO_SKEW, chop_duty=CHOP_DUTY, chop_skew=CHOP_SKEW):
+    """Pulse words of the LO and chopper pin sources; each pair starts with LIN and CIN high.
+
+    LIP (CIP) is high for (0.5 + duty) of the period at mid-level, and LIN
+    (CIN) is its complement, late by the skew.
+    """
     vdd = setting.vdd
-    lo = [f"{EDGE - 20e-12:.6e}", "40p", "40p", f"{TLO / 2 - 40e-12:.6e}", f"{TLO:.6e}"]
-    chop = [f"{EDGE - 50e-12:.6e}", "100p", "100p", f"{TCHOP / 2 - 100e-12:.6e}", f"{TCHOP:.6e}"]
-    return {"vlop": ["0", f"{vdd}"] + lo, "vlon": [f"{vdd}", "0"] + lo,
-            "vchp": ["0", f"{vdd}"] + chop, "vchn": [f"{vdd}", "0"] + chop}
+
+    def pair(edge, period, duty, skew):
+        width = (0.5 + duty) * period - edge
+        if not 0 < width < period - 2 * edge or EDGE - edge / 2 + min(skew, 0) < 0:
+            raise MeasureError(f"a duty error of {duty:g} or a skew of {skew:g} s does not fit the clock")
+        words = [f"{edge:.6e}", f"{edge:.6e}", f"{width:.6e}", f"{period:.6e}"]
+        return ([f"{EDGE - edge / 2:.6e}"] + words, [f"{EDGE - edge / 2 + skew:.6e}"] + words)
+
+    lo_p, lo_n = pair(LO_EDGE, TLO, lo_duty, lo_skew)
+    chop_p, chop_n = pair(CHOP_EDGE, TCHOP, chop_duty, chop_skew)
+    return {"vlip": ["0", f"{vdd}"] + lo_p, "vlin": [f"{vdd}", "0"] + lo_n,
+            "vcip": ["0", f"{vdd}"] + chop_p, "vcin": [f"{vdd}", "0"] + chop_n}
 
 
-def settled_start(setting, residual=0.0):
+def settled_start(setting, residual=0.0, defects=None):
     """Control lines that start the next transient near its running offset.
 
     The held-quad offset carries the load and pair mismatch that the running
@@ -196,7 +254,7 @@ def settled_start(setting, residual=0.0):
     plus a residual that an earlier run of the same sample measured. It falls
     to zero in the first 100 ps, while the quads start.
     """
-    clocks = clock_pulses(setting)
+    clocks = clock_pulses(setting, **(defects or {}))
 
     def hold(names, swapped):
         lines = []
@@ -208,10 +266,10 @@ def settled_start(setting, residual=0.0):
         return lines
 
     lines = ["* start near the running offset", "alter @istart[pwl] = [ 0 0 100p 0 ]"]
-    steps = [[], hold(["vlop", "vlon"], True), hold(["vchp", "vchn"], True), hold(["vlop", "vlon"], False)]
+    steps = [[], hold(["vlip", "vlin"], True), hold(["vcip", "vcin"], True), hold(["vlip", "vlin"], False)]
     for number, change in enumerate(steps, 1):
         lines += change + ["op", "let held = v(outp) - v(outn)", f"set held_{number} = $&held"]
-    lines += hold(["vchp", "vchn"], False)
+    lines += hold(["vcip", "vcin"], False)
     lines += ["alter @istart[pwl] = [ 0 1e-6 100p 0 ]", "op",
               "let ohm_per_amp = (v(outp) - v(outn) - $held_1) / 1e-6",
               "let held_mean = ($held_1 + $held_2 + $held_3 + $held_4) / 4",
@@ -248,7 +306,7 @@ def channel(setting):
     """
     level = 0.63 * setting.vdd
     nodes = ["outp", "outn", "xdut.xch.op", "xdut.xch.on", "xdut.xch.vcm"]
-    return ("Xdut  RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS VDD 0 channel\n"
+    return ("Xdut  RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN IBS VDD VDDC 0 channel\n"
             + ".nodeset " + " ".join(f"v({node})={level:.4f}" for node in nodes) + "\n")
 
 

@@ -65,7 +65,7 @@ def plot(path, bins, sample_rate, figures):
 
 def main():
     setting = ngrun.Setting()
-    parameters = blocks.signal_path(setting)
+    parameters, _ = blocks.signal_path(setting)
     record = setting.folder / "spectrum.txt"
     found = model.icarus(setting.folder, "spectrum", dict(parameters, RF_EMF=RF_EMF, F_TONE=TONE, RECORD=record))
     rate, = ngrun.need(found, "sample_rate_mhz")

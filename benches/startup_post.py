@@ -21,26 +21,9 @@ SETTLED_RECORD = 1e-6
 
 
 def read_columns(path, names):
-    """wrdata of several vectors: time and value pairs, one pair a vector."""
-    if not path.is_file():
-        raise MeasureError(f"{path.name} was not written")
-    times, columns = [], {name: [] for name in names}
-    for number, line in enumerate(path.read_text().split("\n"), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * len(names):
-            raise MeasureError(f"{path.name} line {number}: {len(words)} columns, expected {2 * len(names)}")
-        try:
-            numbers = list(map(float, words))
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: not a number") from None
-        times.append(numbers[0])
-        for index, name in enumerate(names):
-            columns[name].append(numbers[2 * index + 1])
-    if len(times) < 3:
-        raise MeasureError(f"{path.name} holds too few points")
-    return times, columns
+    """wrdata of the named vectors: times and {name: values}."""
+    times, columns = measure.read_columns(path, len(names))
+    return times, dict(zip(names, columns))
 
 
 def main():

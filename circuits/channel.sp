@@ -4,11 +4,14 @@
 
 * channel_open brings out the TIA loop (AOP/AON against OUTP/OUTN) and both
 * common-mode loops (load and OTA) so that a bench can break them; channel
-* joins them
+* joins them. The clock drive has its own supply pin, VDDC, so that its
+* switching current stays off the analog supply.
 
-.subckt channel_open RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
-+ OUTP OUTN IBIAS AOP AON LCMO LCMG OCMO OCMG VDD VSS
+.subckt channel_open RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
++ OUTP OUTN IBIAS AOP AON LCMO LCMG OCMO OCMG VDD VDDC VSS
 
+XLO   LIP LIN LOP LON LOC VDDC VSS lo_drive
+XCHD  CIP CIN CHSEL LOC CHP CHN VDDC VSS chop_drive
 XBIAS IBIAS VBMIX VBLOAD VBOTA VCM VDD VSS bias
 XMIX  RFP RFN LOP LON OP ON VBMIX VDD VSS mixer
 XLOAD OP ON CHP CHN VCM VBLOAD LCMO LCMG VDD VSS chop_load
@@ -18,10 +21,10 @@ XCMP  OUTP OUTN CMPCLK SWAP CMPQ VDD VSS comparator
 
 .ends channel_open
 
-.subckt channel RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
-+ OUTP OUTN IBIAS VDD VSS
+.subckt channel RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
++ OUTP OUTN IBIAS VDD VDDC VSS
 
-XCH   RFP RFN LOP LON CHP CHN T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
-+ OUTP OUTN IBIAS OUTP OUTN LCM LCM OCM OCM VDD VSS channel_open
+XCH   RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ
++ OUTP OUTN IBIAS OUTP OUTN LCM LCM OCM OCM VDD VDDC VSS channel_open
 
 .ends channel

@@ -187,3 +187,110 @@ carries MIM.g.
      - The step window at tt is 1.34 to 1.68 mV.
      - ``offset`` and ``trim_table`` print ``step_ratio``, the largest step
        over the mean step, at every corner and sample.
+
+4 Cases of the review of the landed design
+==========================================
+
+The signed-off design was read by a reviewer who had no part in it, and three
+of the findings were checked on this machine in running transients. The table
+below holds the cases that the clock drive and the figures of the running
+circuit cover. D4 and D5 (start-up cases and the comparator's real decisions)
+have no test or run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - eps came from perfectly complementary 50% bench clocks (4e-6), so the
+       chop row was the load's flicker-to-white ratio. A 2% chopper duty error
+       gives eps = 0.040 and 27.7 dB.
+     - serious
+     - The chopper pins carry a 1% duty error and 10 ps of skew, and drive the
+       load through chop_drive. eps is read with the load working into the
+       channel's own TIA, whose inputs hold OP and ON as separate virtual
+       grounds. The divider mode (CHSEL high) takes the chopper from LO/16.
+     - ``chop`` at every corner and temperature end (locked
+       ``chop_attenuation`` in pin mode, project row
+       ``chop_attenuation_divider`` at 30 dB or more); ``make duty`` for the
+       datasheet's table against the duty error;
+       ``doc/failures/chop-commutation-fixture.rst``.
+   * - D2
+     - The bench's LO phases crossed at mid-supply, where both quad switches
+       are off, and the gm pair's VDS fell to 0.08 V at ss_cold. The held
+       headroom table cannot show it.
+     - serious
+     - lo_drive takes both phases from the LIP edge and overlaps them high
+       through a cross-coupled NOR pair; chop_drive overlaps its phases low.
+       The LO pins have 80 ps edges.
+     - Project row ``running_headroom`` (``conversion.run_headroom_mv`` at
+       ss_cold, at least 0 mV), and ``run_headroom_*`` of the gm pair, tail
+       and load sources at every corner.
+   * - D3
+     - The chopper and the quad look like a conductance across the TIA input,
+       which the held .noise cannot show, so the OTA's noise gain is higher
+       than the held run's.
+     - serious
+     - The running differential conductance at OP/ON is measured with the
+       clocks running, and the OTA's noise term is scaled by the running over
+       the held noise gain.
+     - ``conversion`` prints ``zin_ohm``, ``zin_k``, ``noise_gain`` and the
+       held figures beside them, and ``noise_ota_nv``, at every corner;
+       ``tests/test_input_impedance.py``.
+   * - D6
+     - The supply row left out the drive of the quad gates.
+     - minor
+     - lo_drive and chop_drive are in the IP, on their own supply pin VDDC,
+       which the bench feeds from VDD through an ammeter.
+     - Locked ``supply_current`` now includes VDDC; ``conversion`` prints
+       ``idd_drive_ma``.
+
+5 Cases of the review of the extended plan
+==========================================
+
+The extension of the plan (clock drive, robustness, Q channel, IIP2 trim and
+the drawn channel) was read by a reviewer who had no part in it. The table
+below holds the cases that the clock drive covers. E1, E2, E5 and E6 belong to
+the start-up cases, the Q channel and the IIP2 measurement, and have no test
+or run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E3
+     - A current step into the closed TIA loop cannot resolve a conductance
+       of about 0.2 mS beside the virtual ground's own 0.5 S.
+     - serious
+     - The TIA loop is opened at AOP/AON with the clocks running and
+       OUTP/OUTN held. A floating source steps OP - ON by 10 mV, and the
+       change of its mean current over whole chopper periods gives Zin, with
+       k = Zin / (Zin + 2 Rf) the share of an OUTP - OUTN step that reaches
+       OP - ON. Forcing OP - ON settles within a chopper period, where an
+       OUTP - OUTN step waits on Rf with Cf and the output capacitor (33 ns).
+     - ``conversion``'s ``zin_ohm`` and ``noise_gain`` at every corner;
+       ``test_a_known_resistor_reads_back`` (5 and 10 kohm across OP/ON read
+       back within 5% through the bench's own source and control lines).
+   * - E4
+     - Buffered phases with 20 ps of pin duty and skew error lower the
+       crossing by about 90 mV, and the gm pair needs 0.89 VDD at ss_cold;
+       edge speed alone would need about 7.8 mA.
+     - serious
+     - Both phases come from one edge, and the cross-coupled NOR stage holds
+       each falling output until the other phase has risen. The divider is
+       clocked ahead of the overlap stage. The supply is taken from the
+       sized schematic.
+     - Project row ``lo_crossing`` (``drive.lo_crossing_vdd`` at ss_cold, at
+       least 0.89), ``drive`` at every corner; ``running_headroom``;
+       ``supply_current`` with the drive cells; ``conversion``'s
+       ``overlap_cost_db``.

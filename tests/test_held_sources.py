@@ -2,6 +2,7 @@
 # test_held_sources.py   deck sources against their generator
 # ------------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -20,7 +21,8 @@ def test_committed_held_sources_match_the_generator():
 
 def test_held_sources_hold_both_quads_and_code_32():
     text = ngrun.held_sources()
-    assert "Vlop  LOPS  0     {vdd}" in text and "Vchp  CHPS  0     {vdd}" in text
+    assert "Vlip  LIPS  0     {vdd}" in text and "Vcip  CIPS  0     {vdd}" in text
+    assert "Vsel  CHSEL 0     0" in text
     assert "Vcode CODE  0     dc 32" in text
     assert " ac " not in text
 
@@ -28,3 +30,78 @@ def test_held_sources_hold_both_quads_and_code_32():
 def test_rf_without_ac_input_only_at_rest():
     with pytest.raises(MeasureError):
         ngrun.stimulus(ngrun.DeckSupply(), lo="held", chop="held", rf=10e-3, rf_ac=False)
+
+
+# ==============================================================================
+# Clock defects and RF phase steps
+# ==============================================================================
+
+def mid_level_times(words, vdd):
+    """(first crossing, high time at mid-level, period) of pulse words V1 V2 TD TR TF PW PER."""
+    low, high, delay, rise, fall, width, period = (float(word) for word in words)
+    first = delay + rise / 2
+    held = width + rise / 2 + fall / 2
+    return first, held if high > low else period - held, period
+
+
+def test_lo_pins_carry_duty_error_and_skew():
+    clocks = ngrun.clock_pulses(SupplyOne())
+    lip = mid_level_times(clocks["vlip"], 1.2)
+    lin = mid_level_times(clocks["vlin"], 1.2)
+    assert lip[0] == pytest.approx(ngrun.EDGE, abs=1e-15)
+    assert lin[0] - lip[0] == pytest.approx(10e-12, abs=1e-16 + 1e-17)
+    assert lip[1] / lip[2] == pytest.approx(0.52, abs=1e-6)
+    assert lin[1] / lin[2] == pytest.approx(0.48, abs=1e-6)
+
+
+def test_chopper_pins_follow_their_own_defects():
+    clocks = ngrun.clock_pulses(SupplyOne(), chop_duty=-0.05, chop_skew=0.0)
+    cip = mid_level_times(clocks["vcip"], 1.2)
+    cin = mid_level_times(clocks["vcin"], 1.2)
+    assert cip[1] / cip[2] == pytest.approx(0.45, abs=1e-6)
+    assert cin[0] == pytest.approx(cip[0], abs=1e-15)
+
+
+def test_a_duty_error_that_does_not_fit_is_refused():
+    with pytest.raises(MeasureError):
+        ngrun.clock_pulses(SupplyOne(), lo_duty=0.45)
+
+
+class SupplyOne:
+    vdd = 1.2
+
+
+def rf_value(lines, time):
+    """Sum of the sine sources on the RFP side at one time, as ngspice evaluates SIN with a delay."""
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if not words[1].startswith("RFP"):
+            continue
+        inner = line[line.index("sin(") + 4:line.rindex(")")].split()
+        offset, amplitude, frequency, delay, _, phase = (float(word) for word in inner)
+        angle = math.radians(phase)
+        if time >= delay:
+            angle += 2 * math.pi * frequency * (time - delay)
+        total += offset + amplitude * math.sin(angle)
+    return total
+
+
+def test_rf_steps_turn_the_phase():
+    period = ngrun.TLO
+    steps = [(20 * period, 90.0), (40 * period, 180.0), (60 * period, 270.0)]
+    lines = ngrun.rf_steps(0.01, 0.0, steps)
+    for number, degrees in enumerate((0.0, 90.0, 180.0, 270.0)):
+        start = number * 20 * period
+        for fraction in (0.1, 0.3, 0.7):
+            time = start + (5 + fraction) * period
+            expected = 0.005 * math.sin(2 * math.pi * ngrun.FLO * time + math.radians(degrees))
+            # a step source adds a constant before its start, which the coupling capacitors block
+            constant = sum(rf_value([line], 0.0) for line in lines[2:] if line.startswith("Vstp")
+                           and float(line.split("sin(")[1].split()[3]) > time)
+            assert rf_value(lines, time) - constant == pytest.approx(expected, abs=1e-9)
+
+
+def test_rf_step_off_a_whole_period_is_refused():
+    with pytest.raises(MeasureError):
+        ngrun.rf_steps(0.01, 0.0, [(10.5 * ngrun.TLO, 90.0)])

@@ -13,14 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 GATE_BIAS = re.compile(r"(?m)^(XRG[PN]\s+\S+\s+\S+\s+VSS\s+rppd w=1u l=)(\S+)(u b=0)")
 CONFIG = """include = "signoff/northchop.limits.toml"
 [library]
-cells     = ["mixer", "chop_load", "trim", "ota", "comparator", "bias"]
+cells     = ["lo_drive", "chop_drive", "mixer", "chop_load", "trim", "ota", "comparator", "bias"]
 schematic = ["circuits/{cell}.sp"]
 [spice]
-options = "method=gear reltol=1e-4"
+options = "method=gear reltol=1e-4 trtol=100"
 [[bench]]
 name    = "noise_only"
-command = "python3 benches/conversion.py --noise-only 24"
-cell    = ["mixer", "chop_load", "trim", "ota", "comparator", "bias"]
+command = "python3 benches/conversion.py --noise-only 24 2.9"
+cell    = ["lo_drive", "chop_drive", "mixer", "chop_load", "trim", "ota", "comparator", "bias"]
 """
 
 

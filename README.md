@@ -9,9 +9,18 @@ moves their 1/f noise and mismatch to the chopper frequency. A 6-bit R-2R trim
 beside the load nulls the output offset, and a StrongARM comparator with an
 input swap senses its sign for a successive-approximation calibration.
 
+The IP drives its own quads. lo_drive takes both LO phases from the LIP edge
+and overlaps them high through a cross-coupled NOR stage, so that the gm pair
+keeps its headroom through every LO crossing. chop_drive overlaps the chopper
+phases low for the PMOS switches, and takes the chopper from its CIP pin
+(CHSEL low) or from a divide-by-16 of the LO (CHSEL high), whose duty does not
+depend on the pins.
+
 ```
-              LOP/LON 1960 MHz                 CHP/CHN 122.5 MHz
-                     |                                 |
+ LIP/LIN 1960 MHz --> [ lo_drive ] --LOP/LON--+      +--CHP/CHN-- [ chop_drive ] <-- CIP/CIN, CHSEL
+                           |                  |      |                  ^
+                           +------ LOC -------|------|------------------+
+                                              v      v
 RFP/RFN --> [ mixer: gm pair + quad ] ==OP/ON==+== [ chop_load: PMOS sources + quad + CMFB ]
                                                |== [ trim: 6-bit rppd R-2R ] <-- T0..T5
                                                |
@@ -22,6 +31,22 @@ RFP/RFN --> [ mixer: gm pair + quad ] ==OP/ON==+== [ chop_load: PMOS sources + q
                                                    +--> CMPQ
 IBIAS --> [ bias ] --> every block
 ```
+
+The pins of the channel are listed below. The clock drive has its own supply
+pin, VDDC, at the level of VDD, and its current is part of the supply current.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RFP, RFN | in | AC coupled | RF input, 1930 to 1990 MHz, from a 100 ohm differential source |
+| LIP, LIN | in | 0 to VDD | LO, 1960 MHz; the phases are taken from the LIP edge, LIN carries a matched load |
+| CIP, CIN | in | 0 to VDD | chopper clock, 122.5 MHz, synchronous with the LO; CIN carries a matched load |
+| CHSEL | in | CMOS | chopper from CIP (low) or from LO/16 (high) |
+| IBIAS | in | 20 uA | reference current into the pin |
+| T0 to T5 | in | CMOS | trim code, 32 at reset |
+| CMPCLK, SWAP | in | CMOS | comparator strobe and input swap, from the SAR logic |
+| CMPQ | out | CMOS | comparator decision, 1 for OUTP above OUTN at SWAP = 0 |
+| OUTP, OUTN | out | VCM +/- 0.2 V | baseband output, each loaded by 1 pF |
+| VDD, VDDC, VSS | supply | 1.14 to 1.26 V | VDDC feeds lo_drive and chop_drive |
 
 The OTA (with its CMFB) and the chopped load are drawn (layout/ota.py,
 layout/chop_load.py) and simulated from their extracted netlists in every
