@@ -20,6 +20,8 @@ PERTURBATION = 2e-6
 # from one chopper period after the current steps on, whole periods
 COMMUTATION_PERIODS = (1, 4)
 LOAD_STEP_CEILING = 20e-12
+# differential output range of the TIA, VCM +/- 0.2 V a side
+TIA_RANGE = 0.4
 
 
 # ==============================================================================
@@ -282,12 +284,29 @@ def load_commutation(setting, node, mode="pin", chop_duty=ngrun.CHOP_DUTY):
 
     The load is driven through chop_drive by the bench's chopper pins with
     their defects (pin mode), or by the divider from the LO through lo_drive
-    (divider mode), and OP and ON stay apart. The current steps on at the
-    start of the transient, from an operating point without it, with both
-    signs in two runs, and the difference of the two cancels what does not
-    depend on it. The share that reaches the outputs with the chopper held
-    is returned beside it.
+    (divider mode), into the channel's own TIA, whose inputs hold OP and ON
+    as separate virtual grounds. The current steps on at the start of the
+    transient, from an operating point without it, with both signs in two
+    runs, and the difference of the two cancels what does not depend on it.
+    The share that reaches the outputs with the chopper held is returned
+    beside it.
+
+    A load whose DC difference current drives the TIA out of its output
+    range leaves it no virtual ground, so such a load is read again with OP
+    and ON joined by a source, which takes any DC.
     """
+    found = commutation_run(setting, node, mode, chop_duty, "tia")
+    swing = max(abs(value) for value in ngrun.need(found, "swing_plus", "swing_minus"))
+    if swing > TIA_RANGE:
+        print(f"note: eps ({mode} mode) is read with OP and ON joined, because the load drove the TIA "
+              f"{swing:.3f} V out of balance, past its {TIA_RANGE:.1f} V range")
+        found = commutation_run(setting, node, mode, chop_duty, "joined")
+    held, plus, minus = ngrun.need(found, "held_swing", "running_plus", "running_minus")
+    return abs(plus - minus) / (2 * PERTURBATION), held / (2 * PERTURBATION)
+
+
+def commutation_run(setting, node, mode, chop_duty, fixture):
+    """The held and running difference currents of one commutation deck, TIA or joined fixture."""
     clocks = ngrun.clock_pulses(setting, chop_duty=chop_duty)
     start, stop = (periods * TCHOP for periods in COMMUTATION_PERIODS)
     vdd = setting.vdd
@@ -300,7 +319,14 @@ def load_commutation(setting, node, mode="pin", chop_duty=ngrun.CHOP_DUTY):
               f"Vsel  CHSEL 0     pwl(0 0 100p {vdd})\n")
     else:
         raise MeasureError(f"unknown chopper mode {mode!r}")
-    deck = setting.top(f"load commutation, chopper running, {mode} mode") + load_fixture(setting, joined=False)
+    if fixture == "tia":
+        reading, saved, swing = "i(vsn) - i(vsp)", "i(vsp) i(vsn) v(outp) v(outn)", "v(outp) - v(outn)"
+    elif fixture == "joined":
+        reading, saved, swing = "v(sense)", "v(sense)", "0 * v(sense)"
+    else:
+        raise MeasureError(f"unknown commutation fixture {fixture!r}")
+    deck = setting.top(f"load commutation, chopper running, {mode} mode, {fixture} fixture")
+    deck += load_fixture(setting, joined=fixture == "joined")
     deck += f"""
 * chopper pins, LO pins and the drive cells
 Vcip  CIPS  0     pulse({' '.join(clocks['vcip'])})
@@ -316,30 +342,32 @@ Clop  LOP   0     0.3p
 Clon  LON   0     0.3p
 
 Ipert 0     {node} dc 0 pwl(0 0 100p {PERTURBATION})
-.save i(vsp) i(vsn)
+.save {saved}
 .control
 alter ipert dc = {PERTURBATION}
 op
-let held_plus = i(vsn) - i(vsp)
+let held_plus = {reading}
 set held_plus = $&held_plus
 alter ipert dc = {-PERTURBATION}
 op
-let held_swing = $held_plus - (i(vsn) - i(vsp))
+let held_swing = $held_plus - ({reading})
 print held_swing
 alter ipert dc = 0
 tran 1p {stop:.6e} 0 {LOAD_STEP_CEILING:.3e}
-let idiff = i(vsn) - i(vsp)
+let idiff = {reading}
+let vod = {swing}
 meas tran running_plus avg idiff from={start:.6e} to={stop:.6e}
+meas tran swing_plus avg vod from={start:.6e} to={stop:.6e}
 alter @ipert[pwl] = [ 0 0 100p {-PERTURBATION} ]
 tran 1p {stop:.6e} 0 {LOAD_STEP_CEILING:.3e}
-let idiff = i(vsn) - i(vsp)
+let idiff = {reading}
+let vod = {swing}
 meas tran running_minus avg idiff from={start:.6e} to={stop:.6e}
+meas tran swing_minus avg vod from={start:.6e} to={stop:.6e}
 rusage trantime
 .endc
 """
-    found = ngrun.values(ngrun.run(setting, f"block_load_commutation_{mode}", deck))
-    held, plus, minus = ngrun.need(found, "held_swing", "running_plus", "running_minus")
-    return abs(plus - minus) / (2 * PERTURBATION), held / (2 * PERTURBATION)
+    return ngrun.values(ngrun.run(setting, f"block_load_commutation_{mode}_{fixture}", deck))
 
 
 def chop_load_body(setting):

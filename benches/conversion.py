@@ -142,14 +142,14 @@ meas tran q_swapped find v(cmpq) at={STROBES[1] + 10e-9:.6e}
     if not points:
         raise MeasureError("the transient log lacks its step count")
     found = ngrun.values(text)
-    first, second, idd, drive, straight, swapped = ngrun.need(found, "out_first", "out_second", "idd",
-                                                              "idd_drive", "q_straight", "q_swapped")
+    first, second, idd, drive_idd, straight, swapped = ngrun.need(found, "out_first", "out_second", "idd",
+                                                                  "idd_drive", "q_straight", "q_swapped")
     vdsat = ngrun.need(found, *(f"vdsat_{index}" for index in range(len(probes))))
     headroom = running_headroom(setting.folder / f"{name}_vds.dat", groups, vdsat, (end - TCHOP, end))
     times, columns = measure.read_columns(setting.folder / f"{name}_lo.dat", 2)
     times, (lop, lon) = drive.window(times, columns, end - OVERLAP_PERIODS * TLO, end)
     overlap = drive.overlap(times, lop, lon, setting.vdd, TLO)
-    return {"overlap": overlap,"out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd, "drive": -drive,
+    return {"overlap": overlap, "out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd, "drive": drive_idd,
             "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2), "headroom": headroom,
             "cpu": ngrun.transient_seconds(text), "points": int(points[1])}
 
@@ -374,13 +374,13 @@ def main(arguments):
     gain_db = measure.gain_db(v0, v180, RF_EMF)
     gain = 10 ** (gain_db / 20)
     idd = (runs[0]["idd"] + runs[180]["idd"]) / 2
-    drive = (runs[0]["drive"] + runs[180]["drive"]) / 2
+    drive_idd = (runs[0]["drive"] + runs[180]["drive"]) / 2
     overlap = (runs[0]["overlap"] + runs[180]["overlap"]) / 2
     if mode == "divider":
         print("note: the chopper comes from the LO divider (CHSEL high) from 100 ps on")
         print(f"gain_db = {gain_db:.4f}")
         print(f"idd_ma = {idd * 1e3:.4f}")
-        print(f"idd_drive_ma = {drive * 1e3:.4f}")
+        print(f"idd_drive_ma = {drive_idd * 1e3:.4f}")
         print(f"tran_cpu_s = {cpu:.1f}")
         print(f"cpu_s = {ngrun.children_cpu():.1f}")
         return
@@ -396,7 +396,7 @@ def main(arguments):
     print(f"v180_mv = {v180 * 1e3:.4f}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
-    print(f"idd_drive_ma = {drive * 1e3:.4f}")
+    print(f"idd_drive_ma = {drive_idd * 1e3:.4f}")
     print(f"drive_phase_deg = {drive_phase:.2f}")
     print("note: overlap_cost_db is an estimate: the commutation's fundamental with a dead zone of the overlap at each "
           "crossing, 20 log10(cos(pi overlap / T_LO))")

@@ -20,12 +20,16 @@ from ngrun import TCHOP
 # 0.06 and 0.014 mV in every sample of a clean CI run. The trimmed window was
 # then moved to 12 to 18 periods, and over the 15 samples of two clean CI runs
 # after_mv moved by at most 0.031 mV. An untrimmed window of 20 to 26 periods
-# failed the 0.1 mV check by 0.02 mV at ss_cold.
+# failed the 0.1 mV check by 0.02 mV at ss_cold. A sample whose running offset
+# lies far from the mean of its held states, because the quads' mismatch acts
+# through the LO overlap that no held state shows, takes further windows.
 WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (12 * TCHOP, 18 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3
 START_CODE = 32
 SAME_DRAW = 1e-6
+# further windows a transient may take when its first is not settled
+EXTENSIONS = 2
 
 
 def netlist(setting):
@@ -42,14 +46,32 @@ def netlist(setting):
 
 
 def settled_run(setting, window, residual=0.0):
-    """Control lines of one transient from a near-settled start, ending in its two half-window means."""
-    middle = (window[0] + window[1]) / 2
-    return (ngrun.settled_start(setting, residual) + f"""tran 1p {window[1] + 2e-9:.6e} 0 {STEP_CEILING:.3e}
-let vod = v(outp) - v(outn)
-meas tran out_first avg vod from={window[0]:.6e} to={middle:.6e}
-meas tran out_second avg vod from={middle:.6e} to={window[1]:.6e}
-rusage trantime
-""")
+    """Control lines of one transient from a near-settled start, ending in its two half-window means.
+
+    A window whose halves differ by more than the tolerance is followed by
+    the next window of the same length, at most EXTENSIONS times, so that a
+    sample whose running offset lies far from its held states still settles;
+    the last window's means are printed last.
+    """
+    span = window[1] - window[0]
+    windows = [(window[0] + index * span, window[1] + index * span) for index in range(EXTENSIONS + 1)]
+    # control variables, because a vector made now would stay in the
+    # operating point's plot, out of the transient's sight
+    lines = [ngrun.settled_start(setting, residual) + "set settled = 0",
+             f"stop when time > {windows[0][1] + 2e-9:.6e}",
+             f"tran 1p {windows[-1][1] + 2e-9:.6e} 0 {STEP_CEILING:.3e}"]
+    for index, (start, end) in enumerate(windows):
+        middle = (start + end) / 2
+        check = ["let vod = v(outp) - v(outn)",
+                 f"meas tran out_first avg vod from={start:.6e} to={middle:.6e}",
+                 f"meas tran out_second avg vod from={middle:.6e} to={end:.6e}",
+                 f"if abs(out_first - out_second) lt {SETTLE_TOLERANCE:.3e}", "  set settled = 1", "end"]
+        if index == 0:
+            lines += check
+            continue
+        resume = ["delete all"] + ([f"stop when time > {end + 2e-9:.6e}"] if index < EXTENSIONS else []) + ["resume"]
+        lines += ["if $settled eq 0"] + ["  " + line for line in resume + check] + ["end"]
+    return "\n".join(lines + ["rusage trantime", ""])
 
 
 def untrimmed(setting, circuit):

@@ -52,7 +52,7 @@ Xdut  RFP RFN LIP LIN CIP CIN CHSEL T0 T1 T2 T3 T4 T5 CMPCLK SWAP CMPQ OUTP OUTN
 * early end always leaves the post a settled record of 1 us. Else it goes on
 * to 4 us. The chopper edges are breakpoints of their own, so there is no
 * step ceiling below 1 ns.
-let done = 0
+set done = 0
 stop when time > 2.4u
 tran 1p 4u 0 1n
 * settled by 2.4 us
@@ -108,9 +108,9 @@ if fin_ota_cmg - lo_ota_cmg gt spread
   let spread = fin_ota_cmg - lo_ota_cmg
 end
 if spread lt 0.01
-  let done = 1
+  set done = 1
 end
-if done eq 0
+if $done eq 0
   delete all
   stop when time > 2.8u
   resume
@@ -167,10 +167,10 @@ if done eq 0
     let spread = fin_ota_cmg - lo_ota_cmg
   end
   if spread lt 0.01
-    let done = 1
+    set done = 1
   end
 end
-if done eq 0
+if $done eq 0
   delete all
   stop when time > 3.2u
   resume
@@ -227,10 +227,10 @@ if done eq 0
     let spread = fin_ota_cmg - lo_ota_cmg
   end
   if spread lt 0.01
-    let done = 1
+    set done = 1
   end
 end
-if done eq 0
+if $done eq 0
   delete all
   stop when time > 3.6u
   resume
@@ -287,10 +287,10 @@ if done eq 0
     let spread = fin_ota_cmg - lo_ota_cmg
   end
   if spread lt 0.01
-    let done = 1
+    set done = 1
   end
 end
-if done eq 0
+if $done eq 0
   delete all
   resume
 end

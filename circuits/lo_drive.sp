@@ -9,10 +9,10 @@
 * ==============================================================================
 
 * Both phases come from the LIP edge alone, so the skew between the pins never
-* moves a crossing. The anti-phase path is one inverter with extra gate load
+* moves a crossing. The anti-phase path is one inverter with extra load
 * against two in the in-phase path, matched by ratio so that it tracks the
 * corners; a transmission gate in its place was nearly off at mid-rail at
-* ss_cold. LOC, the divider's clock, is taken ahead of the overlap stage,
+* ss_cold. The quads' commutation duty sits 2.5 to 4 points below the pin's. LOC, the divider's clock, is taken ahead of the overlap stage,
 * because LOP is held high through the overlap; the divider counts one of its
 * edges, so its polarity does not matter.
 XI1N  LOC   LIP   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
@@ -51,11 +51,15 @@ XRND  RN    SN    RNM   VDD  sg13_lv_pmos w=32u  l=0.13u ng=5
 * Drivers
 * ==============================================================================
 
-* each line carries two quad gates (60u x 0.13u), about 0.3 pF with wiring
-XOPN  LOP   RP    VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XOPP  LOP   RP    VDD   VDD  sg13_lv_pmos w=40u  l=0.13u ng=8
-XONN  LON   RN    VSS   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4
-XONP  LON   RN    VDD   VDD  sg13_lv_pmos w=40u  l=0.13u ng=8
+* each line carries two quad gates (60u x 0.13u), about 0.3 pF with wiring.
+* The pull-down is the stronger, so that a falling output leaves the overlap
+* fast: both quad switches conduct through the overlap, and their mismatch
+* then sets an offset. 20u/40u gave 98 ps above VDD/2 at ss_cold, 32u/28u
+* gives 73 ps with the crossing at 0.92 VDD.
+XOPN  LOP   RP    VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=8
+XOPP  LOP   RP    VDD   VDD  sg13_lv_pmos w=28u  l=0.13u ng=7
+XONN  LON   RN    VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=8
+XONP  LON   RN    VDD   VDD  sg13_lv_pmos w=28u  l=0.13u ng=7
 
 * ==============================================================================
 * Estimated wire loads, removed when the block is drawn

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import ast
 import csv
 import dataclasses
 import hashlib
@@ -24,7 +25,7 @@ DRAWN = ("ota", "chop_load")
 CONFIGS = (CHANNEL, *DRAWN)
 
 # figures computed by the real-number model, and the one estimate
-MODEL_FIGURES = {"chop.attenuation_db", "conversion.model_error_db"}
+MODEL_FIGURES = {"chop.attenuation_db", "chop.attenuation_divider_db", "conversion.model_error_db"}
 ESTIMATE_FIGURES = {"conversion.noise_nv"}
 LOGIC_BENCHES = {
     "sar_rtl":  "RTL, Verilator and Icarus",
@@ -34,6 +35,8 @@ LOGIC_BENCHES = {
 # section of each row, by bench and then by figure
 SECTION_OF_BENCH = {
     "conversion": 4,
+    "drive":      4,
+    "divider":    4,
     "ota_loop":   4,
     "cm_loops":   4,
     "startup":    4,
@@ -57,6 +60,10 @@ LABELS = {
     "model_gain_error":         "Model gain against transistors",
     "chop_attenuation":         "Chopping attenuation at 100 Hz",
     "chop_attenuation_stretch": "Chopping attenuation at 100 Hz, stretch",
+    "chop_attenuation_divider": "Chopping attenuation at 100 Hz, divider mode",
+    "gain_divider":             "Conversion gain, divider mode",
+    "lo_crossing":              "Lowest LO phase crossing, over VDD",
+    "running_headroom":         "Running headroom, gm pair, tail and load",
     "ota_gain":                 "OTA gain in TIA loading",
     "tia_phase_margin":         "TIA loop phase margin",
     "ota_cmfb_phase_margin":    "OTA CM loop phase margin",
@@ -83,27 +90,91 @@ DRAWN_LABELS = {
     "chop_load:load_cmfb_phase_margin": "Load CM loop phase margin, alone",
 }
 
-# command.log figures shown in the tables of sections 4 to 6
+
+def magnitude(name):
+    return lambda figures: abs(figures[name][0])
+
+
+def share_of_supply(figures):
+    return abs(figures["idd_drive_ma"][0]) / figures["idd_ma"][0] * 100
+
+
+# command.log figures shown in the tables of sections 4 to 6; a third entry
+# computes the cell from the run's figures
 CONVERSION_COLUMNS = [
     ("gain_db",        "Gain (dB)"),
     ("model_gain_db",  "Model gain (dB)"),
     ("model_error_db", "Model error (dB)"),
     ("idd_ma",         "Supply (mA)"),
+    ("idd_drive_ma",   "Drive (mA)", magnitude("idd_drive_ma")),
+]
+COMMUTATION_COLUMNS = [
+    ("drive_phase_deg", "Drive phase (deg)"),
+    ("lo_overlap_ps",   "LO overlap (ps)"),
+    ("overlap_cost_db", "Overlap cost, estimate (dB)"),
+]
+HEADROOM_COLUMNS = [
+    ("run_headroom_pair_mv",        "Gm pair (mV)"),
+    ("run_headroom_pair_below_pct", "Gm pair below 0 (%)"),
+    ("run_headroom_tail_mv",        "Tail (mV)"),
+    ("run_headroom_tail_below_pct", "Tail below 0 (%)"),
+    ("run_headroom_load_mv",        "Load (mV)"),
+    ("run_headroom_load_below_pct", "Load below 0 (%)"),
+    ("run_headroom_mv",             "Smallest (mV)"),
 ]
 NOISE_COLUMNS = [
     ("noise_nv",                   "Total"),
     ("noise_rf_nv",                "RF side"),
     ("noise_baseband_nv",          "Baseband"),
+    ("noise_ota_nv",               "OTA"),
     ("noise_switching_nv",         "Switching"),
     ("noise_pair_flicker_leak_nv", "Pair flicker leak"),
     ("noise_load_chopped_nv",      "Chopped load (model)"),
     ("noise_source_nv",            "Source alone"),
 ]
+IMPEDANCE_COLUMNS = [
+    ("zin_ohm",         "Zin, running (ohm)"),
+    ("zin_k",           "k, running"),
+    ("noise_gain",      "Noise gain, running"),
+    ("zin_held_ohm",    "Zin, held (ohm)"),
+    ("zin_k_held",      "k, held"),
+    ("noise_gain_held", "Noise gain, held"),
+]
 CHOP_COLUMNS = [
-    ("unchopped_100_pa", "Unchopped (pA/rtHz)"),
-    ("chopped_100_pa",   "Chopped (pA/rtHz)"),
-    ("attenuation_db",   "Attenuation (dB)"),
-    ("eps",              "Uncommuted share"),
+    ("unchopped_100_pa",       "Unchopped (pA/rtHz)"),
+    ("chopped_100_pa",         "Chopped (pA/rtHz)"),
+    ("attenuation_db",         "Attenuation (dB)"),
+    ("eps",                    "Uncommuted share"),
+    ("attenuation_divider_db", "Attenuation, divider (dB)"),
+    ("eps_divider",            "Uncommuted share, divider"),
+]
+LO_DRIVE_COLUMNS = [
+    ("lo_crossing_vdd", "Crossing (VDD)"),
+    ("lo_overlap_ps",   "Overlap (ps)"),
+    ("lo_duty_pct",     "Duty (%)"),
+    ("lo_delay_ps",     "Delay from LIP (ps)"),
+]
+CHOP_DRIVE_COLUMNS = [
+    ("chop_crossing_vdd",     "Crossing (VDD)"),
+    ("chop_overlap_ps",       "Overlap (ps)"),
+    ("chop_duty_pct",         "Duty, pins (%)"),
+    ("chop_duty_divider_pct", "Duty, divider (%)"),
+]
+PIN_CAPACITANCE_COLUMNS = [
+    ("lip_cap_ff",   "LIP (fF)"),
+    ("lin_cap_ff",   "LIN (fF)"),
+    ("cip_cap_ff",   "CIP (fF)"),
+    ("cin_cap_ff",   "CIN (fF)"),
+    ("chsel_cap_ff", "CHSEL (fF)"),
+]
+DRIVE_CURRENT_COLUMNS = [
+    ("idd_drive_ma", "Drive (mA)", magnitude("idd_drive_ma")),
+    ("idd_drive_ma", "Share of supply (%)", share_of_supply),
+]
+DIVIDER_COLUMNS = [
+    ("gain_db",      "Gain (dB)"),
+    ("idd_ma",       "Supply (mA)"),
+    ("idd_drive_ma", "Drive (mA)", magnitude("idd_drive_ma")),
 ]
 OFFSET_COLUMNS = [
     ("before_mv",      "Before (mV)"),
@@ -114,6 +185,20 @@ OFFSET_COLUMNS = [
     ("step_mv",        "Largest step (mV)"),
     ("span_margin_mv", "Span margin (mV)"),
 ]
+
+# clock source defects of the testbenches, as benches/ngrun.py sets them
+CLOCK_BENCH = pathlib.Path("benches") / "ngrun.py"
+CLOCKS = {
+    "LO":      ("LO",   ("LIP", "LIN")),
+    "chopper": ("CHOP", ("CIP", "CIN")),
+}
+SOURCE_RESISTOR = re.compile(r"R\w*\s+\S+\s+(LIP|LIN|CIP|CIN)\s+(\S+)")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# make duty writes the chopper duty table outside the signoff runs
+DUTY_FOLDER = pathlib.Path("spec") / "chop_duty" / "tt"
+DUTY_FIGURE = re.compile(r"duty_(pin|divider)_(\d+)_(eps|attenuation_db)")
+DUTY_MODES = ("pin", "divider")
 
 SWEEP_COLUMNS = ("frequency_hz", "unchopped_a2hz", "chopped_a2hz")
 PLOT_SIZE = (6.0, 3.2)
@@ -265,6 +350,87 @@ def read_sweep(path):
     if len(rows) < 2:
         raise DatasheetError(f"{path} holds fewer than two points")
     return rows
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*", word.lower())
+    if not match:
+        raise ValueError(word)
+    return float(match[1]) * SPICE_SCALE[match[2]]
+
+
+def read_clock_source(path):
+    """{clock: {edge, duty, skew, pins, ohms}} of the testbenches' clock sources, from benches/ngrun.py.
+
+    The file is parsed, not imported, so that a datasheet of another root
+    reads that root's bench.
+    """
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        tree = ast.parse(path.read_text())
+    except (SyntaxError, ValueError) as error:
+        raise DatasheetError(f"{path} does not parse: {error}") from None
+    wanted = {f"{prefix}_{part}" for prefix, _ in CLOCKS.values() for part in ("EDGE", "DUTY", "SKEW")}
+    constants = {}
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name) \
+                and node.targets[0].id in wanted:
+            name = node.targets[0].id
+            try:
+                value = ast.literal_eval(node.value)
+            except ValueError:
+                value = None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DatasheetError(f"{path}:{node.lineno}: {name} is not a plain number")
+            constants[name] = float(value)
+    lacking = sorted(wanted - set(constants))
+    if lacking:
+        raise DatasheetError(f"{path} sets no {', '.join(lacking)}")
+
+    # the series resistors are written into the deck as plain strings
+    resistors = {}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Constant) and isinstance(node.value, str):
+            if match := SOURCE_RESISTOR.fullmatch(node.value.strip()):
+                try:
+                    resistors.setdefault(match[1], set()).add(spice_number(match[2]))
+                except ValueError:
+                    raise DatasheetError(f"{path}:{node.lineno}: unreadable source resistance {match[2]!r} at {match[1]}") from None
+    clocks = {}
+    for clock, (prefix, pins) in CLOCKS.items():
+        for pin in pins:
+            if len(resistors.get(pin, ())) != 1:
+                found = ", ".join(number(value) for value in sorted(resistors.get(pin, ()))) or "none"
+                raise DatasheetError(f"{path} gives {pin} no single source resistance (found {found})")
+        clocks[clock] = {"edge": constants[f"{prefix}_EDGE"], "duty": constants[f"{prefix}_DUTY"],
+                         "skew": constants[f"{prefix}_SKEW"], "pins": pins,
+                         "ohms": [next(iter(resistors[pin])) for pin in pins]}
+    return clocks
+
+
+def read_duty_table(path):
+    """({error in tenths of a percent: {(mode, figure): value}}, notes) of the chop_duty bench's command.log."""
+    figures, notes = read_figures(path)
+    rows = {}
+    for name, values in figures.items():
+        match = DUTY_FIGURE.fullmatch(name)
+        if not match:
+            continue
+        if len(values) > 1:
+            raise DatasheetError(f"{path}: {name} is printed {len(values)} times")
+        rows.setdefault(int(match[2]), {})[(match[1], match[3])] = values[0]
+    if not rows:
+        raise DatasheetError(f"{path} holds no duty_MODE_ERROR_FIGURE line")
+    for label, found in rows.items():
+        lacking = [f"duty_{mode}_{label}_{figure}" for mode in DUTY_MODES for figure in ("eps", "attenuation_db")
+                   if (mode, figure) not in found]
+        if lacking:
+            raise DatasheetError(f"{path} lacks {', '.join(lacking)}")
+        for mode in DUTY_MODES:
+            if not 0 <= found[(mode, "eps")] <= 1:
+                raise DatasheetError(f"{path}: duty_{mode}_{label}_eps is {found[(mode, 'eps')]:g}, not a share")
+    return dict(sorted(rows.items())), notes
 
 
 def read_config(root, name):
@@ -473,26 +639,27 @@ def netlist_of(run, bench):
     """Which blocks a bench simulated, from the cells.spice of its run folders."""
     if bench in run.netlists:
         return run.netlists[bench]
-    folders = bench_folders(run, bench)
+    run.netlists[bench] = netlist_text(bench_folders(run, bench))
+    return run.netlists[bench]
+
+
+def netlist_text(folders):
+    """What the run folders simulated, as the Netlist column says it."""
     read = [read_netlist(path / "cells.spice") for path in folders if (path / "cells.spice").is_file()]
     if not folders:
-        text = "no run folder"
-    elif len(read) < len(folders):
-        text = "not recorded (no cells.spice)"
-    elif len({repr(one) for one in read}) > 1:
-        text = "differs between runs"
-    else:
-        extracted, schematic = read[0]
-        if not extracted and not schematic:
-            text = "no analog netlist"
-        elif not schematic:
-            text = "extracted layout"
-        elif not extracted:
-            text = "schematic"
-        else:
-            text = f"extracted {' and '.join(extracted)}, others schematic"
-    run.netlists[bench] = text
-    return text
+        return "no run folder"
+    if len(read) < len(folders):
+        return "not recorded (no cells.spice)"
+    if len({repr(one) for one in read}) > 1:
+        return "differs between runs"
+    extracted, schematic = read[0]
+    if not extracted and not schematic:
+        return "no analog netlist"
+    if not schematic:
+        return "extracted layout"
+    if not extracted:
+        return "schematic"
+    return f"extracted {' and '.join(extracted)}, others schematic"
 
 
 def kind_of(row):
@@ -766,23 +933,34 @@ def row_notes(rows):
     return told
 
 
+def figure_cell(figures, column):
+    name, _, *computed = column
+    if name not in figures:
+        return "not printed"
+    try:
+        return number(computed[0](figures) if computed else figures[name][0])
+    except (KeyError, ZeroDivisionError):
+        return "not printed"
+
+
 def figures_table(run, runs, columns, first="Run"):
-    header = [first, *(title for _, title in columns)]
+    header = [first, *(column[1] for column in columns)]
     cells = []
     for folder, figures, _ in runs:
         point = point_text(*folder_point(run, folder))
         if figures is None:
             cells.append([point, *(["no command.log"] + [""] * (len(columns) - 1))])
             continue
-        cells.append([point, *(number(figures[name][0]) if name in figures else "not printed" for name, _ in columns)])
+        cells.append([point, *(figure_cell(figures, column) for column in columns)])
     return table(header, cells)
 
 
 class Datasheet:
     """Plots are drawn into a staging folder and moved beside the datasheet only once all of it is written."""
 
-    def __init__(self, root, build, output, staging):
+    def __init__(self, root, build, output, staging, duty=None):
         self.root, self.build, self.output, self.staging = root, build, output, staging
+        self.duty = duty or root / "build" / "duty"
         self.plots = output / "plots"
         self.missing = []
         self.skipped = []
@@ -806,6 +984,12 @@ class Datasheet:
         self.missing.append(f"The plot {plot} is missing because {text}.")
         return paragraph(f"The plot {plot} is missing from this datasheet because {text}.")
 
+    def lack(self, name, text):
+        """The paragraph that says why a table is missing."""
+        warn(f"{name} is missing: {text}")
+        self.missing.append(f"The {name} is missing because {text}.")
+        return paragraph(f"The {name} is missing from this datasheet because {text}.")
+
 
 def description():
     lines = title("1 Description", "=")
@@ -816,43 +1000,72 @@ def description():
         "common-mode load whose two PMOS sources are commuted between the outputs at 122.5 MHz (LO/16), which moves "
         "their 1/f noise and mismatch to the chopper frequency.")
     lines += paragraph(
+        "The IP drives its own quads. lo_drive takes both LO phases from the edge of LIP and makes them overlap high "
+        "through a cross-coupled NOR stage, so the gm pair keeps its headroom through every LO crossing. chop_drive "
+        "makes the chopper phases overlap low for the PMOS switches. It takes the chopper from CIP with CHSEL low, or "
+        "with CHSEL high from a divide-by-16 of the LO, whose duty does not depend on the pins.")
+    lines += paragraph(
         "A 6-bit R-2R rppd trim ladder beside the load steers a small current between the outputs to null the output "
         "offset. At start-up a successive-approximation (SAR) search, clocked by the chopper clock, sets the trim code from "
         "the decisions of a StrongARM comparator. It runs once with the comparator inputs straight and once swapped, and "
         "applies the mean code, so the comparator's own offset cancels.")
     lines += paragraph("The blocks are connected as shown below.")
     lines += ["::", ""] + ["   " + line for line in [
-        "RFP/RFN --> [ mixer ] ==OP/ON==+== [ chop_load ] <-- CHP/CHN 122.5 MHz",
-        "   LOP/LON 1960 MHz --^         |== [ trim ] <-- TRIM[5:0]",
-        "                                +==> [ tia: ota, Rf || Cf ] ==> OUTP/OUTN",
-        "                                                |",
-        "       CMPCLK, SWAP --> [ comparator ] <--------+",
-        "                              +--> CMPQ",
+        " LIP/LIN 1960 MHz --> [ lo_drive ] --LOP/LON--+      +--CHP/CHN-- [ chop_drive ] <-- CIP/CIN, CHSEL",
+        "                           |                  |      |                  ^",
+        "                           +------ LOC -------|------|------------------+",
+        "                                              v      v",
+        "RFP/RFN --> [ mixer: gm pair + quad ] ==OP/ON==+== [ chop_load: PMOS sources + quad + CMFB ]",
+        "                                               |== [ trim: 6-bit rppd R-2R ] <-- T0..T5",
+        "                                               |",
+        "                                               +==> [ tia: ota, Rf || Cf ] ==> OUTP/OUTN",
+        "                                                                         |",
+        "                    CMPCLK, SWAP --> [ comparator: RC, swap, StrongARM ] <+",
+        "                                                   |",
+        "                                                   +--> CMPQ",
         "IBIAS --> [ bias ] --> every block",
     ]] + [""]
     lines += paragraph(
-        "The OTA with its CMFB and the chopped load are drawn and are simulated from their extracted netlists, and the "
-        "mixer, trim ladder, comparator and bias from their schematics. The Netlist column of each table below gives "
-        "what its run simulated. A real-number SystemVerilog model of the channel gives the chopped load noise, the "
-        "model's conversion gain and the SAR decisions.")
+        "The OTA with its CMFB and the chopped load are drawn and are simulated from their extracted netlists. The drive "
+        "cells, mixer, trim ladder, comparator and bias are simulated from their schematics. The Netlist column of each "
+        "table below gives what its run simulated. A real-number SystemVerilog model of the channel gives the chopped "
+        "load noise, the model's conversion gain and the SAR decisions.")
     return lines
 
 
-def pins():
+def pins(sheet, channel):
     lines = title("2 Pins", "=")
-    lines += paragraph("The pins of the channel are listed below. The LO and chopper drivers are outside the IP, so "
-                       "their current is not part of the supply current.")
-    lines += table(["Pin", "Direction", "Level", "Function"], [
-        ["RFP, RFN", "in", "AC coupled", "RF input, 1930 to 1990 MHz, from a 100 ohm differential source"],
-        ["LOP, LON", "in", "0 to VDD", "LO, 1960 MHz square wave"],
-        ["CHP, CHN", "in", "0 to VDD", "chopper clock, 122.5 MHz, synchronous with the LO"],
-        ["IBIAS", "in", "20 uA", "reference current into the pin"],
-        ["TRIM[5:0]", "in", "CMOS", "trim code, 32 at reset"],
-        ["CMPCLK, SWAP", "in", "CMOS", "comparator strobe and input swap, from the SAR logic"],
-        ["CMPQ", "out", "CMOS", "comparator decision, 1 for OUTP above OUTN at SWAP = 0"],
-        ["OUTP, OUTN", "out", "VCM +/- 0.2 V", "baseband output, each loaded by 1 pF"],
-        ["VDD, VSS", "supply", "1.14 to 1.26 V", ""],
-    ], [14, 10, 16, 50])
+    runs = bench_figures(channel, "drive")
+    source = f"{sheet.shown(channel.folder)}/spec/drive"
+    measured = [figures for _, figures, _ in runs if figures is not None]
+
+    def capacitance(pin):
+        values = [figures[f"{pin}_cap_ff"][0] for figures in measured if f"{pin}_cap_ff" in figures]
+        return corner_cell(values) if values else "not measured"
+
+    lines += paragraph("The pins of the channel are listed below. The clock drive has its own supply pin, VDDC, at the "
+                       "level of VDD, and its current is part of the supply current.")
+    if measured:
+        lines += paragraph(f"The capacitance of each clock pin is its range over the drive runs of the {CHANNEL} run, "
+                           f"in {source}, simulated on {netlist_of(channel, 'drive')}. The figures of each run are given in "
+                           "section 4.3.")
+    else:
+        lines += sheet.lack("input capacitance of the clock pins",
+                            f"the {CHANNEL} run left no drive command.log in {source}")
+    lines += table(["Pin", "Direction", "Level", "Capacitance (fF)", "Function"], [
+        ["RFP, RFN", "in", "AC coupled", "", "RF input, 1930 to 1990 MHz, from a 100 ohm differential source"],
+        ["LIP", "in", "0 to VDD", capacitance("lip"), "LO, 1960 MHz; lo_drive takes both quad phases from its edge"],
+        ["LIN", "in", "0 to VDD", capacitance("lin"), "complement of LIP, into a load matched to that of LIP"],
+        ["CIP", "in", "0 to VDD", capacitance("cip"), "chopper clock, 122.5 MHz, synchronous with the LO, used with CHSEL low"],
+        ["CIN", "in", "0 to VDD", capacitance("cin"), "complement of CIP, into a load matched to that of CIP"],
+        ["CHSEL", "in", "CMOS", capacitance("chsel"), "chopper from CIP (low) or from LO/16 (high)"],
+        ["IBIAS", "in", "20 uA", "", "reference current into the pin"],
+        ["T0 to T5", "in", "CMOS", "", "trim code, 32 at reset"],
+        ["CMPCLK, SWAP", "in", "CMOS", "", "comparator strobe and input swap, from the SAR logic"],
+        ["CMPQ", "out", "CMOS", "", "comparator decision, 1 for OUTP above OUTN at SWAP = 0"],
+        ["OUTP, OUTN", "out", "VCM +/- 0.2 V", "", "baseband output, each loaded by 1 pF"],
+        ["VDD, VDDC, VSS", "supply", "1.14 to 1.26 V", "", "VDDC feeds lo_drive and chop_drive"],
+    ], [13, 9, 13, 12, 43])
     return lines
 
 
@@ -927,8 +1140,14 @@ def electrical(sheet, channel, rows):
     if runs:
         lines += paragraph(f"The conversion testbench prints the gain on transistors and the model's gain with its parameters "
                            f"from block runs at the same corner. The table below is read from the command.log of each run "
-                           f"folder in {source}, simulated on {netlist_of(channel, 'conversion')}.")
+                           f"folder in {source}, simulated on {netlist_of(channel, 'conversion')}. The supply current "
+                           "includes the drive current from VDDC.")
         lines += figures_table(channel, runs, CONVERSION_COLUMNS, "Corner")
+        lines += paragraph("The phase of the quads' commutation against the LO pins, the overlap of LOP and LON in the "
+                           "conversion transients and the gain that the overlap costs are listed below from the same "
+                           "runs. The cost is an estimate that takes the overlap as a dead zone at each crossing, "
+                           "20 log10(cos(pi overlap / T_LO)).")
+        lines += figures_table(channel, runs, COMMUTATION_COLUMNS, "Corner")
     else:
         lines += paragraph(f"The {CHANNEL} run left no conversion run folders in {source}, so the conversion figures "
                            "at each corner are missing from this datasheet.")
@@ -941,6 +1160,86 @@ def electrical(sheet, channel, rows):
                               f"(section 3.2), in {source}.")
     else:
         lines += sheet.skip(plot, f"no conversion run of the {CHANNEL} run printed gain_db")
+
+    lines += title("4.2 Running headroom", "-")
+    if runs:
+        lines += paragraph("The running headroom of each group is its smallest VDS - VDSAT over the last chopper period "
+                           "of the conversion transients, with VDSAT from the operating point, together with the share of "
+                           "that period spent below zero. The groups are the gm pair, its tail and the load's PMOS "
+                           f"sources. The figures are listed below from the command.log of each run folder in {source}, "
+                           f"simulated on {netlist_of(channel, 'conversion')}.")
+        lines += figures_table(channel, runs, HEADROOM_COLUMNS, "Corner")
+    else:
+        lines += paragraph(f"The {CHANNEL} run left no conversion run folders in {source}, so the running headroom is "
+                           "missing from this datasheet.")
+
+    lines += clock_inputs(sheet, channel)
+    lines += divider_mode(sheet, channel)
+    return lines
+
+
+def clock_inputs(sheet, channel):
+    lines = title("4.3 Clock inputs", "-")
+    bench = sheet.root / CLOCK_BENCH
+    if bench.is_file():
+        clocks = read_clock_source(bench)
+        lines += paragraph(f"Every channel testbench drives the clock pins from sources with the defects of a real clock "
+                           f"source, listed below as {CLOCK_BENCH.as_posix()} sets them. LIP (CIP) is high for half a "
+                           "period plus the duty error, and LIN (CIN) is its complement, late by the skew. Each pin is "
+                           "fed through its own series resistor, the source resistance. A testbench may reverse the sign of the duty error or "
+                           "the skew where the other sign is worse for its figure.")
+        lines += table(["Clock", "Pins", "Edge, 0 to 100% (ps)", "Duty error (%)", "Skew (ps)", "Source resistance (ohm)"],
+                       [[clock, ", ".join(found["pins"]), number(found["edge"] * 1e12), number(found["duty"] * 100),
+                         number(found["skew"] * 1e12), " and ".join(dict.fromkeys(number(ohm) for ohm in found["ohms"]))]
+                        for clock, found in clocks.items()])
+    else:
+        lines += sheet.lack("table of the clock source conditions", f"{CLOCK_BENCH.as_posix()} is missing")
+
+    source = f"{sheet.shown(channel.folder)}/spec/drive"
+    runs = bench_figures(channel, "drive")
+    if runs:
+        lines += paragraph("The drive testbench runs lo_drive into the mixer quad, with the mixer outputs held at VCM, "
+                           "and chop_drive into the chopped load, from pins with these defects. The crossing is the "
+                           "level at which the two phases cross, over VDD, the lowest for the LO and the highest for the "
+                           "chopper. The overlap is the mean time per crossing in which both phases are above VDD/2 "
+                           "(LO) or both below it (chopper). The duty is the share of the period with the P phase above "
+                           "the N phase, and the delay runs from the rising mid-level crossing of LIP to the next rise "
+                           f"of LOP over LON. The LO figures are listed below from the command.log of each run folder "
+                           f"in {source}, simulated on {netlist_of(channel, 'drive')}.")
+        lines += figures_table(channel, runs, LO_DRIVE_COLUMNS, "Corner")
+        lines += paragraph("The chopper figures of the same runs are listed below. The divider duty is read with CHSEL "
+                           "high, where the chopper comes from LO/16.")
+        lines += figures_table(channel, runs, CHOP_DRIVE_COLUMNS, "Corner")
+        lines += paragraph("The input capacitance of each clock pin in the same runs is listed below. Each pin gives "
+                           "the larger of its values held low and held high, except CHSEL, which is read held low alone.")
+        lines += figures_table(channel, runs, PIN_CAPACITANCE_COLUMNS, "Corner")
+    else:
+        lines += sheet.lack("table of the clock drive figures", f"the {CHANNEL} run left no drive run folders in {source}")
+
+    source = f"{sheet.shown(channel.folder)}/spec/conversion"
+    runs = bench_figures(channel, "conversion")
+    if runs:
+        lines += paragraph("The current of the drive cells from VDDC, averaged over the conversion transients, is listed "
+                           f"below with its share of the supply current, from the command.log of each run folder in "
+                           f"{source}. The testbench prints it with the sign of its ammeter, and its magnitude is shown.")
+        lines += figures_table(channel, runs, DRIVE_CURRENT_COLUMNS, "Corner")
+    else:
+        lines += sheet.lack("drive current", f"the {CHANNEL} run left no conversion run folders in {source}")
+    return lines
+
+
+def divider_mode(sheet, channel):
+    lines = title("4.4 Chopper from the LO divider", "-")
+    source = f"{sheet.shown(channel.folder)}/spec/divider"
+    runs = bench_figures(channel, "divider")
+    if runs:
+        lines += paragraph("With CHSEL high the chopper comes from the LO divider. The divider testbench repeats the "
+                           "conversion transients in that mode, with CHSEL rising at 100 ps so that the operating point "
+                           f"still sees the chopper held by its pins. Its figures are listed below from the command.log "
+                           f"of each run folder in {source}, simulated on {netlist_of(channel, 'divider')}.")
+        lines += figures_table(channel, runs, DIVIDER_COLUMNS, "Corner")
+    else:
+        lines += sheet.lack("table of the divider mode", f"the {CHANNEL} run left no divider run folders in {source}")
     return lines
 
 
@@ -949,7 +1248,8 @@ def matching(sheet, channel, rows):
     lines += rows_section(channel, rows,
                           "The chopping attenuation is the ratio of the unchopped to the chopped load output noise at "
                           "100 Hz, computed by the model from the load's own .noise with the chopper held and its "
-                          "commutation from a short transient. The noise figure is an estimate from .noise with the quads "
+                          "commutation from a short transient through chop_drive, with the chopper from the pins or, in "
+                          "the divider rows, from the LO divider. The noise figure is an estimate from .noise with the quads "
                           "held in one state, scaled for switching, with the chopped load term from the model. The rows "
                           f"are judged in the {CHANNEL} run.")
 
@@ -958,9 +1258,15 @@ def matching(sheet, channel, rows):
     runs = bench_figures(channel, "conversion")
     if runs:
         lines += paragraph(f"The terms of the noise estimate at 100 kHz are listed below in nV/rtHz referred to the input, "
-                           f"from the command.log of each conversion run folder in {source}. Each term is an estimate, "
-                           "and the chopped load term is computed by the model.")
+                           f"from the command.log of each conversion run folder in {source}, simulated on "
+                           f"{netlist_of(channel, 'conversion')}. Each term is an estimate, and the chopped load term is "
+                           "computed by the model. The OTA term is the OTA's own noise scaled by the running over the "
+                           "held noise gain, and the baseband term holds the rest of the baseband noise.")
         lines += figures_table(channel, runs, NOISE_COLUMNS, "Corner")
+        lines += paragraph("The input impedance across OP/ON, read with the TIA loop open at AOP/AON, the share k of an "
+                           "OUTP - OUTN step that reaches OP - ON, and the OTA's noise gain are listed below from the same "
+                           "runs, with the quads running and held.")
+        lines += figures_table(channel, runs, IMPEDANCE_COLUMNS, "Corner")
     else:
         lines += paragraph(f"The {CHANNEL} run left no conversion run folders in {source}, so the terms of the noise "
                            "estimate are missing from this datasheet.")
@@ -971,7 +1277,7 @@ def matching(sheet, channel, rows):
     if runs:
         lines += paragraph(f"The model's load output noise at 100 Hz is listed below for each chop run, from the command.log "
                            f"of each run folder in {source}. The model's parameters come from runs of "
-                           f"{netlist_of(channel, 'chop')}.")
+                           f"{netlist_of(channel, 'chop')}. The divider columns take the chopper from the LO divider.")
         lines += figures_table(channel, runs, CHOP_COLUMNS)
     else:
         lines += paragraph(f"The {CHANNEL} run left no chop run folders in {source}, so the chopped load noise is "
@@ -992,6 +1298,36 @@ def matching(sheet, channel, rows):
         lines += figure_block(sheet.image(plot), caption)
     else:
         lines += sheet.skip(plot, f"no chop run folder of the {CHANNEL} run holds load_noise_sweep.txt")
+    lines += duty_table(sheet)
+    return lines
+
+
+def duty_table(sheet):
+    lines = title("5.3 Chopping attenuation against the chopper duty error", "-")
+    name = "table of the chopping attenuation against the chopper duty error"
+    folder = sheet.duty / DUTY_FOLDER
+    if not sheet.duty.is_dir():
+        return lines + sheet.lack(name, f"make duty has not run ({sheet.shown(sheet.duty)} is missing)")
+    if not (folder / "command.log").is_file():
+        return lines + sheet.lack(name, f"{sheet.shown(sheet.duty)} holds no {DUTY_FOLDER.as_posix()}/command.log, "
+                                        "so make duty has not finished")
+    rows, _ = read_duty_table(folder / "command.log")
+    if (folder / "cells.spice").is_file():
+        netlist = f"The model's parameters come from the load's block runs at tt, simulated on {netlist_text([folder])}."
+    else:
+        netlist = ("The model's parameters come from the load's block runs at tt, and the run folder holds no "
+                   "cells.spice, so their netlist is not recorded.")
+    lines += paragraph(
+        "The model's chopping attenuation at 100 Hz and the uncommuted share are listed below against the duty error "
+        "of the chopper pins, with the chopper from the pins (CHSEL low) and from the LO divider (CHSEL high). In "
+        f"divider mode the chopper pins are not used, and the LO pins keep their own defects. {netlist} The figures "
+        f"are read from {sheet.shown(folder)}/command.log, written by make duty, which is not part of the signoff runs "
+        "of section 3.2.")
+    lines += table(["Duty error (%)", "Pins, attenuation (dB)", "Pins, uncommuted share",
+                    "Divider, attenuation (dB)", "Divider, uncommuted share"],
+                   [[number(label / 10), number(found[("pin", "attenuation_db")]), number(found[("pin", "eps")]),
+                     number(found[("divider", "attenuation_db")]), number(found[("divider", "eps")])]
+                    for label, found in rows.items()])
     return lines
 
 
@@ -1162,7 +1498,7 @@ def verification(sheet, runs, pending, changed):
     return lines
 
 
-def write(root, build, output):
+def write(root, build, output, duty=None):
     plots = output / "plots"
     outputs = [os.path.relpath(output / "datasheet.rst", root), os.path.relpath(plots, root)]
     pending = read_pending(root / "signoff" / "pending")
@@ -1170,7 +1506,7 @@ def write(root, build, output):
     commit, changed = checkout(root, outputs)
     output.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=output, prefix=".plots-") as staging:
-        sheet = Datasheet(root, build, output, pathlib.Path(staging))
+        sheet = Datasheet(root, build, output, pathlib.Path(staging), duty)
         lines = document(sheet, runs, pending, commit, changed)
 
         # plots into place
@@ -1196,7 +1532,7 @@ def document(sheet, runs, pending, commit, changed):
                        f"{', '.join(CONFIGS)} configurations, in checkout {commit} ({state}). It must not be edited by "
                        "hand. Run make datasheet again after the runs change.")
     lines += description()
-    lines += pins()
+    lines += pins(sheet, channel)
     lines += conditions(sheet, runs, commit, changed)
     lines += electrical(sheet, channel, by_section.get(4, []))
     lines += matching(sheet, channel, by_section.get(5, []))
@@ -1214,11 +1550,13 @@ def main(arguments):
     parser.add_argument("--root", type=pathlib.Path, default=ROOT, help="project root (default: this checkout)")
     parser.add_argument("--build", type=pathlib.Path, help="folder of the runs (default: ROOT/build/signoff)")
     parser.add_argument("--output", type=pathlib.Path, help="folder of datasheet.rst and plots/ (default: ROOT/doc)")
+    parser.add_argument("--duty", type=pathlib.Path, help="folder of the make duty run (default: ROOT/build/duty)")
     options = parser.parse_args(arguments)
     root = options.root.resolve()
     build = (options.build or root / "build" / "signoff").resolve()
     output = (options.output or root / "doc").resolve()
-    written = write(root, build, output)
+    duty = (options.duty or root / "build" / "duty").resolve()
+    written = write(root, build, output, duty)
     print(f"datasheet: wrote {written}")
 
 

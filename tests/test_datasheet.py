@@ -4,6 +4,7 @@
 
 import json
 import pathlib
+import re
 import shutil
 import struct
 import sys
@@ -18,6 +19,21 @@ from datasheet import DatasheetError  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "datasheet"
 PROJECT = CASES / "project"
 RUNS = PROJECT / "runs"
+NGRUN = datasheet.ROOT / "benches" / "ngrun.py"
+DUTY_LOG = pathlib.Path("build") / "duty" / "spec" / "chop_duty" / "tt" / "command.log"
+CLOCK_SOURCE = """
+LO_EDGE = 80e-12
+LO_DUTY = 0.02
+LO_SKEW = 10e-12
+CHOP_EDGE = 100e-12
+CHOP_DUTY = 0.01
+CHOP_SKEW = 10e-12
+
+
+def stimulus():
+    lines = ["Rlip  LIPS  LIP   50", "Rlin  LINS  LIN   50"]
+    return lines + ["Rcip  CIPS  CIP   100", "Rcin  CINS  CIN   100"]
+"""
 
 
 @pytest.fixture
@@ -138,6 +154,64 @@ def test_bad_sweep_fails(name, words):
 
 
 # ==============================================================================
+# Clock sources and the chopper duty table
+# ==============================================================================
+
+def test_clock_source_follows_ngrun(monkeypatch):
+    monkeypatch.syspath_prepend(str(NGRUN.parent))
+    import ngrun
+    clocks = datasheet.read_clock_source(NGRUN)
+    for clock, prefix in (("LO", "LO"), ("chopper", "CHOP")):
+        found = clocks[clock]
+        assert found["edge"] == getattr(ngrun, f"{prefix}_EDGE")
+        assert found["duty"] == getattr(ngrun, f"{prefix}_DUTY")
+        assert found["skew"] == getattr(ngrun, f"{prefix}_SKEW")
+    assert clocks["LO"]["ohms"] == [50, 50] and clocks["chopper"]["ohms"] == [100, 100]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("LO_SKEW = 10e-12", "LO_SKEW = None", "LO_SKEW is not a plain number"),
+    ("CHOP_DUTY = 0.01\n", "\n", "sets no CHOP_DUTY"),
+    ('"Rlin  LINS  LIN   50"', '"Rlin  LINS  LIN   50", "Rlin2 LINS  LIN   75"', "LIN no single source resistance"),
+    ('"Rcip  CIPS  CIP   100"', '"Rcip  CIPS  CIP   lots"', "unreadable source resistance"),
+])
+def test_garbled_clock_source_fails(tmp_path, old, new, words):
+    (tmp_path / "ngrun.py").write_text(CLOCK_SOURCE)
+    assert datasheet.read_clock_source(tmp_path / "ngrun.py")["LO"]["ohms"] == [50, 50]
+    (tmp_path / "ngrun.py").write_text(CLOCK_SOURCE.replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_clock_source(tmp_path / "ngrun.py")
+
+
+def test_spice_numbers():
+    assert datasheet.spice_number("50") == 50
+    assert datasheet.spice_number("1k") == 1000
+    assert datasheet.spice_number("2meg") == 2e6
+    assert datasheet.spice_number("75ohm") == 75
+    with pytest.raises(ValueError):
+        datasheet.spice_number("lots")
+
+
+def test_duty_table_is_read():
+    rows, notes = datasheet.read_duty_table(CASES / "duty.log")
+    assert list(rows) == [0, 5, 10, 20, 50]
+    assert rows[5] == {("pin", "eps"): 2.9e-06, ("pin", "attenuation_db"): 40.31,
+                       ("divider", "eps"): 1.31e-06, ("divider", "attenuation_db"): 41.195}
+    assert rows[50][("pin", "attenuation_db")] == 30.115
+    assert notes[0].startswith("duty_*: the chopper pins' duty error")
+
+
+@pytest.mark.parametrize("name, words", [("duty_incomplete.log", "lacks duty_divider_20_attenuation_db"),
+                                          ("duty_twice.log", "duty_pin_5_eps is printed 2 times"),
+                                          ("duty_garbled.log", "duty_pin_10_attenuation_db has no number"),
+                                          ("command.log", "no duty_MODE_ERROR_FIGURE line"),
+                                          ("absent.log", "missing")])
+def test_bad_duty_table_fails(name, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_duty_table(CASES / name)
+
+
+# ==============================================================================
 # signoff/pending
 # ==============================================================================
 
@@ -203,6 +277,10 @@ def test_rows_of_the_case(project):
     assert rows["chop_attenuation_stretch"].status == "printed, met"
     assert rows["offset_before"].status == "printed"
     assert rows["offset_after"].corners["ss_cold"] == [0.7213, 0.3011]
+    assert (rows["lo_crossing"].status, rows["lo_crossing"].worst, rows["lo_crossing"].section) == ("met", (0.9032, "ss_cold"), 4)
+    assert (rows["running_headroom"].section, rows["gain_divider"].section) == (4, 4)
+    assert rows["chop_attenuation_divider"].kind == "model" and rows["chop_attenuation_divider"].section == 5
+    assert rows["lo_crossing"].netlist == "extracted chop_load, others schematic"
 
 
 def test_met_row_still_listed_is_open(project):
@@ -244,6 +322,112 @@ def test_datasheet_of_the_case(project, tmp_path):
         assert f"plots/{plot}" in text
     assert "The chop runs at tt left no sweep" in text
     assert "The plot ota_layout.png is missing from this datasheet because layout/ota.png is missing" in text
+
+
+def test_new_rows_and_pins_of_the_case(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    electrical, matching = text.index("4 Electrical characteristics"), text.index("5 Dynamic matching and noise")
+    for label in ('"Lowest LO phase crossing, over VDD",>= 0.89,,0.9032', '"Running headroom, gm pair, tail and load (mV)"',
+                  '"Conversion gain, divider mode (dB)"'):
+        assert electrical < text.index(label) < matching
+    assert text.index('"Chopping attenuation at 100 Hz, divider mode (dB)",>= 30,39.15 to 39.64,,,39.15,"tt, 85 C",model') > matching
+    for pin in ("LIP,in,0 to VDD,23.51 to 24.71", "CHSEL,in,CMOS,3.118 to 3.301", '"VDD, VDDC, VSS",supply'):
+        assert pin in text
+    assert "LOP, LON" not in text and "TRIM[5:0]" not in text
+    assert "in runs/northchop/spec/drive, simulated on extracted chop_load, others schematic" in text
+
+
+def test_clock_and_conversion_tables_of_the_case(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    clocks = text[text.index("4.3 Clock inputs"):text.index("4.4 Chopper from the LO divider")]
+    assert "runs/northchop/spec/drive" in clocks and "runs/northchop/spec/conversion" in clocks
+    assert "ss_cold,0.9032,13.61,50.93,47.55" in clocks
+    assert "ss_cold,0.0991,48.81,50.51,50.01" in clocks
+    assert "tt,24.11,23.87,18.6,18.51,3.207" in clocks
+    assert "tt,0.8123,21.71" in clocks
+    assert "tt,23.1,23.41,0.3146,3.741,0.8123" in text
+    assert "ss_cold,16.85,13.52,-0.03" in text
+    assert "ss_cold,12.4,0,96.2,0,51.7,0,12.4" in text
+    assert "tt,9.78,4.1,6.92,1.23,1.52" in text
+    assert "ff_hot,17.2,0.0117,1.039,15.8,0.0106,1.035" in text
+    assert '"tt, 85 C",1683,18.49,39.18,4e-06,39.15,6.4e-06' in text
+    assert "runs/northchop/spec/divider" in text and "tt,23.04,3.798,0.869" in text
+
+
+def test_clock_source_table_follows_ngrun(project, tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(NGRUN.parent))
+    import ngrun
+    (project / "benches").mkdir()
+    shutil.copyfile(NGRUN, project / "benches" / "ngrun.py")
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    number = datasheet.number
+    lo = f'LO,"LIP, LIN",{number(ngrun.LO_EDGE * 1e12)},{number(ngrun.LO_DUTY * 100)},{number(ngrun.LO_SKEW * 1e12)},50'
+    assert lo in text
+    assert "as benches/ngrun.py sets them" in text
+
+    changed = NGRUN.read_text()
+    for pattern, new in ((r"(?m)^LO_EDGE = .*$", "LO_EDGE = 60e-12"), (r"(?m)^LO_DUTY = .*$", "LO_DUTY = 0.03"),
+                         (r"(?m)^LO_SKEW = .*$", "LO_SKEW = -5e-12"), (r"(?m)^CHOP_EDGE = .*$", "CHOP_EDGE = 90e-12"),
+                         (r"(?m)^CHOP_DUTY = .*$", "CHOP_DUTY = 0.005"), (r"(?m)^CHOP_SKEW = .*$", "CHOP_SKEW = 20e-12"),
+                         (r'"Rcin(\s+)CINS(\s+)CIN(\s+)\S+"', r'"Rcin\1CINS\2CIN\g<3>120"')):
+        changed, count = re.subn(pattern, new, changed)
+        assert count == 1
+    (project / "benches" / "ngrun.py").write_text(changed)
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert 'LO,"LIP, LIN",60,3,-5,50 chopper,"CIP, CIN",90,0.5,20,100 and 120' in text
+
+
+def test_missing_clock_inputs_are_written_down(project, tmp_path):
+    shutil.rmtree(project / "runs" / "northchop" / "spec" / "drive")
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert "The table of the clock source conditions is missing from this datasheet because benches/ngrun.py is missing." in text
+    assert ("The table of the clock drive figures is missing from this datasheet because the northchop run left no "
+            "drive run folders in runs/northchop/spec/drive.") in text
+    assert "LIP,in,0 to VDD,not measured" in text
+    assert "The input capacitance of the clock pins is missing because" in text[text.index("9.5 What this datasheet lacks"):]
+
+
+def test_duty_table_of_make_duty(project, tmp_path):
+    (project / DUTY_LOG).parent.mkdir(parents=True)
+    shutil.copyfile(CASES / "duty.log", project / DUTY_LOG)
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    duty = text[text.index("5.3 Chopping attenuation against the chopper duty error"):text.index("6 Offset and calibration")]
+    assert "build/duty/spec/chop_duty/tt/command.log, written by make duty" in duty
+    assert "the run folder holds no cells.spice, so their netlist is not recorded" in duty
+    assert "Duty error (%),\"Pins, attenuation (dB)\",\"Pins, uncommuted share\",\"Divider, attenuation (dB)\"" in duty
+    for row in ("0,41.25,1.2e-06,41.2,1.3e-06", "0.5,40.31,2.9e-06,41.2,1.31e-06", "2,36.87,1.83e-05,41.19,1.34e-06",
+                "5,30.11,0.000104,41.18,1.41e-06"):
+        assert row in duty
+
+
+def test_garbled_duty_table_writes_nothing(project, tmp_path):
+    (project / DUTY_LOG).parent.mkdir(parents=True)
+    shutil.copyfile(CASES / "duty_incomplete.log", project / DUTY_LOG)
+    with pytest.raises(DatasheetError, match="lacks duty_divider_20_attenuation_db"):
+        datasheet.write(project, project / "runs", tmp_path / "doc")
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+def test_missing_duty_table_is_written_down(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    said = ("The table of the chopping attenuation against the chopper duty error is missing from this datasheet "
+            "because make duty has not run (build/duty is missing).")
+    assert said in text
+    assert said.replace(" from this datasheet", "") in text[text.index("9.5 What this datasheet lacks"):]
+
+    (project / "build" / "duty").mkdir(parents=True)
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert "because build/duty holds no spec/chop_duty/tt/command.log, so make duty has not finished" in text
+
+
+def test_duty_folder_can_be_named(project, tmp_path):
+    elsewhere = tmp_path / "duty" / "spec" / "chop_duty" / "tt"
+    elsewhere.mkdir(parents=True)
+    shutil.copyfile(CASES / "duty.log", elsewhere / "command.log")
+    shutil.copyfile(RUNS / "northchop" / "spec" / "chop" / "tt" / "cells.spice", elsewhere / "cells.spice")
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc", tmp_path / "duty"))
+    assert "1,39.4,6.1e-06,41.19,1.32e-06" in text
+    assert "block runs at tt, simulated on extracted chop_load, others schematic" in text
 
 
 def test_layout_pictures_are_shown_where_they_lie(project, tmp_path):

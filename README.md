@@ -53,7 +53,7 @@ layout/chop_load.py) and simulated from their extracted netlists in every
 channel bench. The mixer, trim, comparator and bias are simulated from their
 schematics. A real-number SystemVerilog model of the channel (model/) takes
 its parameters from block runs at each corner. At start-up the SAR logic
-(rtl/sar_trim.sv), clocked by CHP, searches the trim code twice, with the
+(rtl/sar_trim.sv), clocked by the chopper clock, searches the trim code twice, with the
 comparator inputs straight and swapped, and applies the mean code.
 
 The datasheet, doc/datasheet.rst, is generated from the signoff runs by
@@ -263,7 +263,8 @@ make rtl                 # the SAR logic's bench and its OpenROAD flow
 make spectrum            # 1 MHz baseband tone through the model, build/spectrum.png
 make datasheet           # doc/datasheet.rst and doc/plots from build/signoff
 make test                # unit tests, headroom, signoff run of the three configurations, pending list
-make crossings           # block benches at the crossed corners, outside CI
+make crossings           # block benches and the conversion bench at the crossed corners, outside CI
+make duty                # chop attenuation against the chopper pins' duty error, both modes, at tt
 ```
 
 `make pex` writes the merged netlists to build/merged/ota.spice and
