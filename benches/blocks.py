@@ -151,37 +151,45 @@ let idiff = i(vop) - i(von)
 # Load: noise and commutation
 # ==============================================================================
 
-def load_fixture(setting, joined=True):
-    """The load between its real neighbours.
+def load_surroundings(setting, op, on, rest):
+    """Supply, reference, bias and the mixer side of the load's fixtures.
 
-    The mixer side is its DC tail current and output resistance, the TIA side
-    Rf and Cf to a held output common mode, as in the load_loop bench. Joined,
-    OP and ON meet in a source, and SENSE reads i_d = i(OP) - i(ON) in volts
-    per ampere. Apart, each output keeps its own Rf and Cf, and the ammeters
-    Vsp and Vsn carry the current into the load's OP and ON.
+    The mixer side is its DC tail current, half drawn from each output, and
+    its output resistance to the node rest.
     """
-    vdd = setting.vdd
-    if not joined:
-        return tia_fixture(setting)
     return f"""
-Vdd   VDD   0     {vdd}
+Vdd   VDD   0     {setting.vdd}
 Iib   0     IBS   20u
 Rib   IBS   0     1meg
 Cib   IBS   0     1p
 XBIAS IBS   VBMIX VBLOAD VBOTA VCM VDD 0 bias
-XDO   VBOTA VBOTA 0     0     sg13_lv_nmos w=16u l=2u ng=8
 
-* mixer side: its tail, 100:1 from VBMIX, half drawn from each output
+* mixer side: its tail, 100:1 from VBMIX
 XMTR  VBMIX VBMIX 0     0     sg13_lv_nmos w=8u   l=1u ng=1
 XMT   TL    VBMIX 0     0     sg13_lv_nmos w=848u l=1u ng=106
 Vtl   TL    0     0.22
-Fmp   OP    0     Vtl   -0.5
-Fmn   ON    0     Vtl   -0.5
-Rmp   OP    OUT   20k
-Rmn   ON    OUT   20k
+Fmp   {op:5} 0     Vtl   -0.5
+Fmn   {on:5} 0     Vtl   -0.5
+Rmp   {op:5} {rest:5} 20k
+Rmn   {on:5} {rest:5} 20k
+"""
+
+
+def load_fixture(setting, joined=True):
+    """The load between its real neighbours.
+
+    Joined, OP and ON meet in a source, SENSE reads i_d = i(OP) - i(ON) in
+    volts per ampere, and the TIA side is Rf and Cf to a held output common
+    mode, as in the load_loop bench. Otherwise the load works into the
+    channel's own TIA (tia_fixture).
+    """
+    if not joined:
+        return tia_fixture(setting)
+    level = 0.63 * setting.vdd
+    return load_surroundings(setting, "OP", "ON", "OUT") + f"""XDO   VBOTA VBOTA 0     0     sg13_lv_nmos w=16u l=2u ng=8
 
 * TIA side
-Vout  OUT   0     {0.63 * vdd}
+Vout  OUT   0     {level}
 XRFP  OUT   OP    0     rppd w=2u l=17u b=0
 XRFN  OUT   ON    0     rppd w=2u l=17u b=0
 XCFP  OUT   OP    cap_cmim w=55u l=55u m=4
@@ -192,7 +200,7 @@ Vdh   OP    ON    dc 0 ac 1
 Hsense SENSE 0    Vdh   2
 
 Xdut  OP    ON    CHP   CHN   VCM   VBLOAD CMG  CMG   VDD   0     chop_load
-.nodeset v(op)={0.63 * vdd:.4f} v(on)={0.63 * vdd:.4f} v(vcm)={0.63 * vdd:.4f}
+.nodeset v(op)={level:.4f} v(on)={level:.4f} v(vcm)={level:.4f}
 """
 
 
@@ -200,26 +208,9 @@ def tia_fixture(setting):
     """The load into the channel's own TIA, whose inputs hold OP and ON as two virtual grounds.
 
     The ammeters Vsp and Vsn carry the current into the load's OP and ON.
-    The mixer side is its DC tail current and output resistance.
     """
-    vdd = setting.vdd
-    level = 0.63 * vdd
-    return f"""
-Vdd   VDD   0     {vdd}
-Iib   0     IBS   20u
-Rib   IBS   0     1meg
-Cib   IBS   0     1p
-XBIAS IBS   VBMIX VBLOAD VBOTA VCM VDD 0 bias
-
-* mixer side: its tail, 100:1 from VBMIX, half drawn from each output
-XMTR  VBMIX VBMIX 0     0     sg13_lv_nmos w=8u   l=1u ng=1
-XMT   TL    VBMIX 0     0     sg13_lv_nmos w=848u l=1u ng=106
-Vtl   TL    0     0.22
-Fmp   OPX   0     Vtl   -0.5
-Fmn   ONX   0     Vtl   -0.5
-Rmp   OPX   VCM   20k
-Rmn   ONX   VCM   20k
-
+    level = 0.63 * setting.vdd
+    return load_surroundings(setting, "OPX", "ONX", "VCM") + f"""
 * TIA, its outputs loaded by the next stage
 XTIA  OPX   ONX   OUTP  OUTN  OUTP  OUTN  VCM   VBOTA OCM   OCM   VDD   0     tia
 Clp   OUTP  0     1p

@@ -31,7 +31,12 @@ WINDOW = (14 * TCHOP, 20 * TCHOP)
 STROBES = (166e-9, 196e-9)
 SWAPS = [(181e-9, 1)]
 STOP = 212e-9
-# a 40 ps ceiling moved gain_db by 0.14 dB at tt, because the LO edges are 40 ps
+# The pins keep ngrun's defects (LIP high 52%, LIN 10 ps late, CIP high 51%,
+# CIN 10 ps late). To first order the gain depends on the size of the LO duty
+# error and not on its sign, and lo_drive takes both phases from LIP, so LIN's
+# skew never reaches the quads. A 40 ps ceiling moved gain_db by 0.14 dB at tt
+# when the bench drove the quads with 40 ps edges; the drive cells' own edges
+# now set the step.
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
 # LO periods at the end of the window over which the quad gates' overlap is read

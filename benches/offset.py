@@ -23,6 +23,9 @@ from ngrun import TCHOP
 # failed the 0.1 mV check by 0.02 mV at ss_cold. A sample whose running offset
 # lies far from the mean of its held states, because the quads' mismatch acts
 # through the LO overlap that no held state shows, takes further windows.
+# The pins keep ngrun's defects. The chopper's duty error leaves a share of
+# the load's mismatch uncommuted in either sign, and the sample's own
+# mismatch sets the sign of the offset, so neither sense is the worse one.
 WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (12 * TCHOP, 18 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3
