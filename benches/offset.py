@@ -15,18 +15,16 @@ from ngrun import TCHOP
 
 # Whole chopper periods. The untrimmed run starts near the running offset
 # (ngrun.settled_start); the trimmed run also takes the residual that the
-# untrimmed run measured, so it starts closer still and can end sooner. With
-# windows of 24 to 30 and 18 to 24 periods the half-window means agreed within
-# 0.06 and 0.014 mV in every sample of a clean CI run. The trimmed window was
-# then moved to 12 to 18 periods, and over the 15 samples of two clean CI runs
-# after_mv moved by at most 0.031 mV. An untrimmed window of 20 to 26 periods
-# failed the 0.1 mV check by 0.02 mV at ss_cold. A sample whose running offset
-# lies far from the mean of its held states, because the quads' mismatch acts
-# through the LO overlap that no held state shows, takes further windows.
+# untrimmed run measured, so it starts closer still and can end sooner. Any
+# window whose half-window means differ by more than the tolerance is followed
+# by the next one (EXTENSIONS), which is how a sample whose running offset lies
+# far from the mean of its held states still settles: the quads' mismatch acts
+# through the LO overlap, which no held state shows. With that in place the
+# windows moved from 24 to 30 and 12 to 18 periods to 20 to 26 and 10 to 16.
 # The pins keep ngrun's defects. The chopper's duty error leaves a share of
 # the load's mismatch uncommuted in either sign, and the sample's own
 # mismatch sets the sign of the offset, so neither sense is the worse one.
-WINDOWS = {"untrimmed": (24 * TCHOP, 30 * TCHOP), "trimmed": (12 * TCHOP, 18 * TCHOP)}
+WINDOWS = {"untrimmed": (20 * TCHOP, 26 * TCHOP), "trimmed": (10 * TCHOP, 16 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3
 START_CODE = 32

@@ -62,6 +62,7 @@ LABELS = {
     "chop_attenuation_stretch": "Chopping attenuation at 100 Hz, stretch",
     "chop_attenuation_divider": "Chopping attenuation at 100 Hz, divider mode",
     "gain_divider":             "Conversion gain, divider mode",
+    "clock_pin_capacitance":    "LIP input capacitance",
     "lo_crossing":              "Lowest LO phase crossing, over VDD",
     "running_headroom":         "Running headroom, gm pair, tail and load",
     "ota_gain":                 "OTA gain in TIA loading",
