@@ -45,9 +45,20 @@ headroom, ota_loop, cm_loops, comparator and startup, on the schematics and
 with no mismatch sample. The comparator's offsets therefore show only that it
 has no systematic offset. A stack headroom is the least VDS - VDSAT of a
 block's conducting devices over the four quad states, with the chopper
-switches, trim switches and comparator left out as in the bench. The table
-below is written by ``scripts/crossings_table.py`` from that run, and a loop
-whose bench gave no margin counts as missed.
+switches, trim switches, comparator and clock drive cells left out as in the
+bench. The conversion bench ran at each crossing too, on the extracted ota and
+chop_load and with the bench's clock defects, for the gain and the noise
+estimate. The table below is written by ``scripts/crossings_table.py`` from
+the run of commit c32e4d9, and a loop whose bench gave no margin counts as
+missed.
+
+The conversion bench meets both rows at every crossing: the gain lies between
+22.35 dB (ff, 1.14 V, 85 C) and 24.84 dB (tt with the wcs passives), and the
+noise estimate between 4.22 and 6.23 nV/rtHz. The worst noise is at ss, 1.14
+V and 85 C, where the design before the clock drive, with the bench's ideal
+clocks, read 22.67 dB and 6.39 nV/rtHz; with the drive cells it reads 23.42 dB
+and 6.23 nV/rtHz, of which the OTA's term, scaled by the running noise gain,
+is 2.03 nV/rtHz.
 
 .. include:: crossed_corners_table.rst
 
@@ -96,8 +107,9 @@ specification.
 1.4 Not run
 -----------
 
-The conversion, offset, chop and trim_table benches were not run at the
-crossings, so gain, noise, supply current, offset after trim and trim step
-are not known there. No mismatch sample and no extracted netlist was run at a
-crossing. The skewed corners were not combined with the wcs or bcs passive
-models, and tt was not run at the supply ends.
+The offset, chop, drive and trim_table benches were not run at the
+crossings, so offset after trim, trim step, chopping attenuation and the
+clock drive's own figures are not known there. No mismatch sample was run at
+a crossing, and the block benches ran on the schematics. The skewed corners
+were not combined with the wcs or bcs passive models, and tt was not run at
+the supply ends.

@@ -58,47 +58,58 @@ comparator inputs straight and swapped, and applies the mean code.
 
 The datasheet, doc/datasheet.rst, is generated from the signoff runs by
 `make datasheet`. The committed one was written from the runs of the
-clean-clone CI run of a8856ff, copied into build/signoff.
+clean-clone CI run of c32e4d9, copied into build/signoff, and from `make duty`
+run in the working tree at tt on the same circuits.
 
 ## 1 Results
 
-The figures below come from one clean-clone CI run of commit a8856ff
+The figures below come from one clean-clone CI run of commit c32e4d9
 (`.ci/run` with an empty HOME), which ran `signoff run` on
-signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. All three
-ended SIGNOFF PASS. The Source column says whether a figure was simulated on
-transistors (the ota and chop_load extracted, the other blocks schematic),
-computed by the model, or estimated. Offset figures span five fixed-seed
-mismatch samples at each corner, and loop, start-up and chop figures both
-temperature ends of each corner.
+signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. ota and
+chop_load ended SIGNOFF PASS. northchop ended SIGNOFF OPEN, with the three
+rows of the Q channel as its only open items (signoff/pending). The Source
+column says whether a figure was simulated on transistors (the ota and
+chop_load extracted, the other blocks, lo_drive and chop_drive included,
+schematic), computed by the model, or estimated. Every clock figure was taken
+with the bench's clock defects (section 1.1). Offset figures span five
+fixed-seed mismatch samples at each corner, and loop, start-up and chop
+figures both temperature ends of each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 18 | 23.10 | 23.98 | 21.93 | transistors | met |
-| Conversion gain at typical (dB) | >= 18 | 23.10 |  |  | transistors | met |
-| Supply current at typical (mA) | <= 7 | 3.74 |  |  | transistors | met |
-| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.12 | 4.73 | 5.64 | estimate, load term from the model | met |
-| Model gain against transistors (dB) | <= 1 | 0.056 | 0.055 | 0.045 | model and transistors | met |
-| Chopping attenuation at 100 Hz (dB) | >= 10 | 39.18 to 39.66 | 38.91 to 39.41 | 39.43 to 39.92 | model | met |
-| Chopping attenuation, stretch (dB) | >= 20 (stretch) | 39.43 | 39.41 | 39.43 | model | met, stretch |
+| Conversion gain (dB) | >= 18 | 23.90 | 24.78 | 22.69 | transistors | met |
+| Conversion gain at typical (dB) | >= 18 | 23.90 |  |  | transistors | met |
+| Supply current at typical, drive cells included (mA) | <= 7 | 6.63 |  |  | transistors | met |
+| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.00 | 4.55 | 5.77 | estimate, load term from the model, OTA term with the running noise gain | met |
+| Model gain against transistors (dB) | <= 1 | 0.291 | 0.182 | 0.290 | model and transistors | met |
+| Chopping attenuation at 100 Hz, pin mode (dB) | >= 10 | 37.47 to 38.83 | 31.69 to 36.86 | 35.50 to 39.57 | model, eps from transistors | met |
+| Chopping attenuation, stretch (dB) | >= 20 (stretch) | 39.42 | 31.69 | 35.50 | model | met, stretch |
 | OTA gain in TIA loading (dB) | >= 60 | 76.83 to 81.12 | 77.09 to 81.61 | 76.44 to 80.98 | transistors | met |
 | TIA loop phase margin (deg) | >= 55 | 75.55 to 77.60 | 77.77 to 80.32 | 73.27 to 74.33 | transistors | met |
 | OTA CM loop phase margin (deg) | >= 55 | 60.84 to 62.24 | 62.98 to 64.09 | 57.95 to 59.83 | transistors | met |
-| Load CM loop phase margin (deg) | >= 55 | 62.96 to 68.31 | 58.09 to 65.90 | 68.13 to 71.42 | transistors | met |
-| Start-up settling (us) | <= 5 | 1.28 to 1.64 | 1.81 to 1.88 | 1.16 to 1.29 | transistors | met |
-| Offset after trim, code from the model (mV) | <= 6 | 0.036 to 0.937 | 0.104 to 0.822 | 0.295 to 1.38 | transistors, code from the model | met |
-| Largest trim step (mV) | <= 2 | 1.61 to 1.68 | 1.54 to 1.60 | 1.69 to 1.80 | transistors | met |
-| Trim span margin (mV) | >= 0 | 38.54 to 49.02 | 33.81 to 47.39 | 44.23 to 51.77 | transistors | met |
-| Offset before trim (mV) | printed | -11.35 to 5.47 | -13.54 to 5.28 | -8.09 to 4.80 | transistors | printed |
+| Load CM loop phase margin (deg) | >= 55 | 62.97 to 68.31 | 58.09 to 65.90 | 68.13 to 71.42 | transistors | met |
+| Start-up settling (us) | <= 5 | 1.27 to 1.64 | 1.81 to 1.88 | 1.16 to 1.29 | transistors | met |
+| Offset after trim, code from the model (mV) | <= 6 | 0.263 to 1.592 | 0.003 to 0.486 | 0.087 to 1.230 | transistors, code from the model | met |
+| Largest trim step (mV) | <= 2 | 1.56 to 1.70 | 1.49 to 1.63 | 1.64 to 1.77 | transistors | met |
+| Trim span margin (mV) | >= 0 | 21.22 to 47.25 | 15.47 to 45.93 | 31.77 to 49.55 | transistors | met |
+| Offset before trim (mV) | printed | -6.19 to 29.51 | -8.46 to 32.77 | -5.06 to 21.28 | transistors | printed |
 | SAR bench failures, Verilator and Icarus | <= 0 | 0 |  |  | RTL on the model | met |
 | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL | met |
-| Setup slack, slow and fast, 5% derate (ns) | >= 0 | 3.07 |  |  | routed netlist | met |
+| Setup slack, slow and fast, 5% derate (ns) | >= 0 | 3.071 |  |  | routed netlist | met |
 | Hold slack, slow and fast, 5% derate (ns) | >= 0 | 0.123 |  |  | routed netlist | met |
 | Route DRC and antenna violations | <= 0 | 0 |  |  | routed netlist | met |
+| I/Q gain match (dB) | <= 0.2 | not built |  |  | not built | pending |
+| I/Q phase error (deg) | <= 1 | not built |  |  | not built | pending |
+| Q channel gain (dB) | >= 18 | not built |  |  | not built | pending |
+| LO crossing at the quads, over VDD (project) | >= 0.89 |  | 0.922 |  | transistors | met |
+| Running headroom, gm pair, tail, load sources (mV, project) | >= 0 |  | 27.49 |  | transistors | met |
+| Chopping attenuation, divider mode (dB, project) | >= 30 | 35.85 to 38.77 | 34.13 to 34.70 | 38.40 to 39.29 | model, eps from transistors | met |
+| Conversion gain, divider mode (dB, project) | >= 18 | 23.90 |  |  | transistors | met |
 
 The drawn blocks alone (ota.toml and chop_load.toml, same run) show zero DRC
 errors, an LVS match, and their rows met on the merged extraction at every
-corner and temperature end: the OTA's open-loop gain at 10 Hz is 76.57 to 81.68 dB
-(ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
+corner and temperature end: the OTA's open-loop gain at 10 Hz is 76.57 to
+81.68 dB (ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
 57.51 to 73.86 degrees (load_loop, at least 55 degrees).
 
 Four planted faults are caught in the same run:
@@ -106,19 +117,66 @@ Four planted faults are caught in the same run:
 | Fault | Caught by |
 |---|---|
 | tests/faults/trim_leg_length.patch, one trim leg unit 57 um long | trim_table_step, 5.061 mV (at most 2) at ff_hot |
-| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, 5.65 dB (at least 10) at ff_hot temp=-20 |
+| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, 0.79 dB (at least 10) at tt temp=-20, read with OP and ON joined because the load drove the TIA out of range |
 | tests/faults/sar_cmpq_not_inverted.patch, the swapped pass uses CMPQ without inverting it | sar_bench, 11200 (at most 0) at tt |
 | tests/faults/ota_dummy_drain.patch, input-pair dummies tied to the pair's drain | the OTA's LVS |
 
 The project's own rows hold the comparator's decision sense and its swap, the
-trim step against 2 Rf I_ref / 64 (within 1.5%), the largest step of the code
-table at DC on nominal devices (trim_table), and the final common mode after
-start-up (within 5 mV of 0.63 VDD). `signoff/pending` holds one item, a
-crossed-corner headroom miss of the OTA's input cascodes at fs, 1.14 V, 85 C
-(-14.4 mV, make crossings, schematic), where the OTA's gain and every loop
-margin are still met.
+trim step against 2 Rf I_ref / 64, the largest step of the code table at DC on
+nominal devices (trim_table), the final common mode after start-up, and the
+figures of the clock drive in section 1.1. `signoff/pending` holds the three
+rows of the Q channel, which is not built yet, and one crossed-corner
+headroom miss of the OTA's input cascodes at fs, 1.14 V, 85 C (-14.4 mV, make
+crossings, schematic), where the OTA's gain and every loop margin are still
+met.
 
-### 1.1 Model
+### 1.1 Clock drive
+
+lo_drive and chop_drive are first-cut schematics in the IP, on their own
+supply pin VDDC. The bench drives their pins as a real clock source would, and
+every figure of this README that depends on a clock was taken with these
+defects, each in the sense that the bench states.
+
+| Pins | Source | Edges (0 to 100%) | Duty error | Skew |
+|---|---|---|---|---|
+| LIP, LIN | 50 ohm a line | 80 ps | LIP high 52% | LIN 10 ps late |
+| CIP, CIN | 100 ohm a line | 100 ps | CIP high 51% | CIN 10 ps late |
+
+The figures of the drive and of the running circuit in the run above are
+listed below. The overlap is the time per crossing that both quad gates sit
+above VDD/2, and its gain cost is an estimate (the commutation's fundamental
+with a dead zone of that width at each crossing). Zin is the running
+differential resistance across OP/ON with the TIA loop open, and the noise
+gain 1 + 2 Rf / Zin scales the OTA's noise term of the estimate.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| LO crossing at the quad gates (VDD) | 0.892 | 0.922 | 0.859 | schematic, drive bench |
+| LO overlap above VDD/2 (ps) | 53.3 | 73.8 | 38.3 | schematic, drive bench |
+| LO commutation duty, pin at 52% (%) | 49.4 | 48.4 | 49.4 | schematic, drive bench |
+| Chopper crossing (VDD) | 0.156 | 0.121 | 0.202 | schematic, drive bench |
+| Chopper duty, pin at 51% (%) | 50.0 | 48.7 | 50.7 | schematic, drive bench |
+| Chopper duty, divider mode (%) | 50.45 | 50.58 | 50.32 | schematic, drive bench |
+| LIP, LIN, CIP, CIN, CHSEL input capacitance (fF) | 80/79/18/17/25 | 79/87/17/19/24 | 82/71/18/16/25 | schematic, drive bench |
+| Drive current, in the supply current (mA) | 2.89 | 2.60 | 3.24 | transistors, conversion |
+| Overlap in the channel (ps) | 53.2 | 74.2 | 38.5 | transistors, conversion |
+| Gain cost of the overlap (dB) | -0.47 | -0.94 | -0.25 | estimate, conversion |
+| Running headroom, gm pair (mV) | 81.8 | 27.5 | 147.6 | transistors, conversion |
+| Running headroom, tail (mV) | 81.0 | 86.1 | 66.6 | transistors, conversion |
+| Running headroom, load sources (mV) | 90.7 | 86.1 | 85.2 | transistors, conversion |
+| Zin across OP/ON, running (ohm) | 2574 | 3504 | 1591 | transistors, conversion |
+| Zin across OP/ON, quads held (ohm) | 6395 | 8021 | 4412 | transistors, conversion |
+| Noise gain of the OTA, running | 2.71 | 2.37 | 3.51 | transistors, conversion |
+| OTA noise term (nV/rtHz) | 1.57 | 1.15 | 2.55 | estimate, conversion |
+
+In divider mode (CHSEL high) the chopper is LO/16, whose duty does not depend
+on the pins. At tt it gives 23.90 dB of gain at 6.92 mA, of which the drive cells take 3.17 mA with the divider toggling, and its chopping attenuation is 35.85 to 38.77 dB at tt, 34.13 to 34.70 dB at ss_cold and 38.40 to 39.29 dB at ff_hot over the temperature ends. The attenuation against the chopper pins' duty error
+in both modes is in the datasheet (make duty, tt). In pin mode chop_drive adds
+a duty error of its own, about -1% at tt, so there the attenuation peaks at a
+1% pin error (39.4 dB) and falls to 33.0 dB at 0% and 21.8 dB at 5%; in
+divider mode it stays at 39.4 dB whatever the pins do.
+
+### 1.2 Model
 
 The model holds one module a block and reads like the equations of the
 architecture: the mixer's i_d = G_c v_rf, the load's white and flicker noise
@@ -130,11 +188,11 @@ with another bench.
 
 | Parameter | Block run | tt value |
 |---|---|---|
-| G_c | mixer transient, 20 LO cycles at each RF phase, OP/ON held at VCM | 6.465 mS |
-| R_f, C_f | operating point of the channel and of one Cf unit | 2197 ohm, 18.18 pF |
+| G_c | mixer through lo_drive, 20 LO cycles at each of four RF phases, OP/ON held at VCM; the angle of G_c aligns the channel's RF phase 0 with the quads' commutation | 6.902 mS at -112.7 degrees from the pins |
+| R_f, C_f | operating point of the channel and of one Cf unit | 2197 ohm, 18.19 pF |
 | T | TIA loop gain at 10 Hz by double injection, quads held | 66.9 dB |
 | S_w, S_f | .noise of the load alone, chopper held, at 100 Hz to 100 kHz | 17.9 and 1683 pA/rtHz (at 100 Hz) |
-| eps | load transient with the chopper running and a DC current at D1 | 4.2e-06 |
+| eps | load through chop_drive into the channel's own TIA, chopper pins with their defects, a DC current at D1 stepped on with both signs | 5.0e-04 |
 | code table | 64-code DC sweep of the sample | offset bench |
 | v_cmp | the comparator's own block run | offset bench |
 
@@ -142,7 +200,8 @@ with another bench.
 and writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
 calibration on the model with that corner's block runs and prints the codes
 of both passes, the mean code and the residual. Their last runs, on commit
-a8856ff, are summarised below. The model is linear and noiseless in time, so
+a8856ff before the drive cells, are summarised below; neither has been run
+since. The model is linear and noiseless in time, so
 the spectrum's largest spur is its numerical floor. On nominal devices the
 running offset at code 32 is small, and both passes end one code below 32,
 because the search keeps a code only where the output lies below zero.
@@ -153,9 +212,9 @@ because the search keeps a code only where the output lies below zero.
 | make cal CORNER=ss_cold | offset before trim 0.044 mV, codes 31 (straight) and 31 (swapped), mean code 31, residual -1.26 mV in the model, comparator offset -0.015 mV (its own block run), 255 CPU seconds |
 | make rtl | sar_rtl 0 failures in 700 cases a simulator, 0 unknown outputs, first strobe at cycle 1026; sar_flow setup slack 3.071 ns, hold slack 0.123 ns, no violation, 195 CPU seconds |
 
-### 1.2 Calibration logic
+### 1.3 Calibration logic
 
-rtl/sar_trim.sv waits 1024 CHP cycles after reset, then runs six bits a pass,
+rtl/sar_trim.sv waits 1024 chopper cycles after reset, then runs six bits a pass,
 64 cycles from each code change to its strobe, the straight pass, the swapped
 pass with CMPQ inverted, and applies the mean code rounded half up. The
 sar_rtl bench closes it on the model in Verilator and Icarus over 700 cases a
@@ -169,7 +228,7 @@ CORNERS = slow fast) and times the routed design at each Liberty corner with a
 (slow) and 4.148 ns (fast), hold slack 0.293 ns (slow) and
 0.123 ns (fast), no route DRC or antenna violation.
 
-### 1.3 Drawn core
+### 1.4 Drawn core
 
 The drawn blocks are summarised in the table below (signoff/ota.toml and
 signoff/chop_load.toml, run above).
@@ -182,52 +241,56 @@ signoff/chop_load.toml, run above).
 ![ota](layout/ota.png)
 ![chop_load](layout/chop_load.png)
 
-### 1.4 CPU
+### 1.5 CPU
 
-The whole `.ci/run` of the run above took 25 min 39 s on 8 cores and 174.2
-CPU-minutes (172 min 36 s user, 1 min 38 s system), against a budget of 30
-minutes and 200 CPU-minutes. signoff runs one simulation a core. The machine
-of this run (8 cores of an Intel Xeon at 2.0 GHz) takes about 1.9 times the
-CPU of the machine that set the budget for the same transient: the start-up
-runs, which did not change, took 1626 s against 605 s. The CPU of each bench
-in this run is given below. Command benches print the CPU of all their child
-processes (cpu_s); the start-up deck prints ngspice's transient time
-(tran_cpu_s).
+The whole `.ci/run` of the run above took 27 min 19 s on 8 cores and 148.4
+CPU-minutes (147 min 4 s user, 1 min 17 s system), against a budget of 30
+minutes and 200 CPU-minutes. signoff runs one simulation a core, on 8 cores of
+an Intel Xeon at 2.0 GHz. The CPU of each bench in this run is given below.
+Command benches print the CPU of all their child processes (cpu_s); the
+start-up deck prints ngspice's transient time (tran_cpu_s).
 
 | Bench | Runs | CPU (s) | Longest run (s) |
 |---|---|---|---|
-| offset | 15 | 5951 | 426 |
-| startup (transient time) | 6 | 1626 | 291 |
-| conversion | 3 | 1485 | 509 |
-| sar_flow | 1 | 181 | 181 |
-| chop | 9 | 78 | 10 |
-| sar_rtl | 1 | 27 | 27 |
-| trim_table | 3 | 6 | 2 |
-| everything else (loops, comparator, headroom, start-up outside its transient, layout, DRC, LVS, extraction, faults, unit tests) | | about 1100, by difference | |
+| offset | 15 | 4319 | 316 |
+| startup (transient time) | 6 | 1222 | 208 |
+| conversion | 3 | 1210 | 426 |
+| chop | 9 | 401 | 55 |
+| divider | 1 | 337 | 337 |
+| sar_flow | 1 | 104 | 104 |
+| drive | 3 | 52 | 17 |
+| sar_rtl | 1 | 19 | 19 |
+| trim_table | 3 | 9 | 5 |
+| everything else (loops, comparator, headroom, start-up outside its transient, layout, DRC, LVS, extraction, faults, unit tests) | | about 1230, by difference | |
 
-Two earlier clean-clone runs on this machine missed the budget. With six
-simulations at once and each conversion transient taking both RF phases from
-the held start (0.77 us), a run took 34 min 36 s and 191.6 CPU-minutes. With
-eight at once it took 31 min 40 s and 210.8 CPU-minutes, because each
-simulation ran about 15% slower beside seven others. The conversion bench now
-starts each phase at the model's predicted output
-(doc/failures/ci-budget-slower-machine.rst).
+The drive cells first doubled the CPU of every LO-rate transient (528 s
+against about 250 s for a conversion phase at tt), because every transistor
+adds to every step and lo_drive's staggered edges add steps. The levers that
+paid for them and for the new benches are a slimmer chop_drive (39
+transistors against 77) and lo_drive (18 against 28), trtol = 100, start-up
+runs that stop once settled, and offset windows four and two periods shorter
+with extensions for a sample that needs them
+(doc/failures/drive-cells-cpu.rst). The benches are dispatched in the order of
+their rows, so the divider bench's single long run comes first among the
+project's rows. An earlier clean-clone run of a3ca27a, with the offset
+windows at 24 to 30 and 12 to 18 periods and the divider's row last, took
+30 min 16 s and 170.7 CPU-minutes, 16 s over the wall-time budget.
 
-### 1.5 Accuracy of the shorter runs
+### 1.6 Accuracy of the shorter runs
 
 Each channel transient starts near its running offset: the mean of the four
 held quad states is imposed on the operating point by a bench current that
 falls to zero in the first 100 ps (ngrun.settled_start). The trimmed run also
 takes the residual that the untrimmed run measured, and each conversion run
-the output that the model predicts for its RF phase. The offset transients
-end 0.25 and 0.15 us after their start, against 0.41 us at first, and the
-conversion bench runs each RF phase in a 0.21 us transient, against one of
-0.77 us for both phases before and two of 0.49 us at first. Start-up stops at
-4 us with a 1 ns step ceiling, against 6 us and 100 ps; its post refuses a
-settling time within 1 us of the end. In the clean-clone run of f6300a5 the
-two half-window means of every untrimmed offset run agreed within 0.059 mV,
-against the bench's 0.1 mV tolerance, and in the run of a8856ff those of every
-conversion run within 0.051 mV, against 0.3 mV.
+the output that the model predicts for its RF phase. The offset windows are
+20 to 26 chopper periods untrimmed and 10 to 16 trimmed, and a window whose
+half-window means differ by more than 0.1 mV is followed by the next one, at
+most twice. The conversion bench runs each RF phase in a 0.21 us transient.
+Start-up stops at the first checkpoint from 2.4 us at which every
+common-mode node has stayed within 10 mV of its last chopper-period mean for
+1.2 us, else at 4 us, with a 1 ns step ceiling; its post refuses a settling
+time within 1 us of the end. Every transient runs with trtol = 100 against
+ngspice's default of 7.
 
 The checks of the shorter runs are listed below.
 
@@ -242,15 +305,17 @@ The checks of the shorter runs are listed below.
 | Conversion gain, tt (dB), both phases in one 0.77 us run against a run a phase from the model's output | 23.0956 | 23.0999 | extracted, clean-clone runs of d18bd9b and a8856ff |
 | Conversion gain, ss_cold (dB), the same | 23.9636 | 23.9827 | extracted, clean-clone runs of d18bd9b and a8856ff |
 | Conversion gain, ff_hot (dB), the same | 21.9332 | 21.9322 | extracted, clean-clone runs of d18bd9b and a8856ff |
-
-The 40 ps ceiling moved the conversion gain by 0.14 dB, more than the 0.05 dB
-that its accuracy allows, and a 20 ps ceiling moved it by 0.075 dB (23.021
-against 23.096 dB at tt, on the circuits of d18bd9b), so the conversion bench
-keeps 10 ps (doc/failures/conversion-step-ceiling.rst). The offset bench uses
-40 ps. An 80 ps ceiling left its transient CPU where it was at ss_cold,
-because the LO edges set the step, and moved no offset by more than 0.02 mV.
-An untrimmed window of 20 to 26 periods failed the 0.1 mV check in one sample
-at ss_cold (0.12 mV), so the untrimmed run keeps 24 to 30.
+| Conversion gain, tt (dB), trtol 40 against 7, same decks | 23.823 | 23.835 | extracted, first drive cells, working tree of this change |
+| Conversion gain, tt (dB), trtol 100 against 40, same decks | 23.842 | 23.834 | extracted, working tree of this change |
+| Untrimmed offset, tt sample 1 (mV), trtol 100 against 40, same deck | 4.337 | 4.323 | extracted, working tree of this change |
+| Offset before trim, largest change over the 15 samples (mV), windows 24 to 30 and 12 to 18 against 20 to 26 and 10 to 16 periods | | 0.087 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
+| Offset after trim, largest change over the 15 samples (mV), the same | | 0.015 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
+The 40 ps ceiling moved the conversion gain by 0.14 dB when the bench drove
+the quads with 40 ps edges, so the conversion bench keeps 10 ps
+(doc/failures/conversion-step-ceiling.rst); with the drive cells the average
+step is near 2.6 ps and the ceiling no longer binds. The offset bench uses
+40 ps. trtol = 40 halved the transient time of a conversion phase and 100 took
+a further quarter (doc/failures/drive-cells-cpu.rst).
 
 ## 2 Commands
 
