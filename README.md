@@ -170,11 +170,14 @@ gain 1 + 2 Rf / Zin scales the OTA's noise term of the estimate.
 | OTA noise term (nV/rtHz) | 1.57 | 1.15 | 2.55 | estimate, conversion |
 
 In divider mode (CHSEL high) the chopper is LO/16, whose duty does not depend
-on the pins. At tt it gives 23.90 dB of gain at 6.92 mA, of which the drive cells take 3.17 mA with the divider toggling, and its chopping attenuation is 35.85 to 38.77 dB at tt, 34.13 to 34.70 dB at ss_cold and 38.40 to 39.29 dB at ff_hot over the temperature ends. The attenuation against the chopper pins' duty error
-in both modes is in the datasheet (make duty, tt). In pin mode chop_drive adds
-a duty error of its own, about -1% at tt, so there the attenuation peaks at a
-1% pin error (39.4 dB) and falls to 33.0 dB at 0% and 21.8 dB at 5%; in
-divider mode it stays at 39.4 dB whatever the pins do.
+on the pins. At tt it gives 23.90 dB of gain at 6.92 mA, of which the drive
+cells take 3.17 mA with the divider toggling, and its chopping attenuation is
+35.85 to 38.77 dB at tt, 34.13 to 34.70 dB at ss_cold and 38.40 to 39.29 dB at
+ff_hot over the temperature ends. The attenuation against the chopper pins'
+duty error in both modes is in the datasheet (make duty, tt). In pin mode
+chop_drive adds a duty error of its own, about -1% at tt, so there the
+attenuation peaks at a 1% pin error (39.4 dB) and falls to 33.0 dB at 0% and
+21.8 dB at 5%; in divider mode it stays at 39.4 dB whatever the pins do.
 
 ### 1.2 Model
 
@@ -196,20 +199,21 @@ with another bench.
 | code table | 64-code DC sweep of the sample | offset bench |
 | v_cmp | the comparator's own block run | offset bench |
 
-`make spectrum` runs a 1 MHz baseband tone through the model in time at tt
-and writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
-calibration on the model with that corner's block runs and prints the codes
-of both passes, the mean code and the residual. Their last runs, on commit
-a8856ff before the drive cells, are summarised below; neither has been run
-since. The model is linear and noiseless in time, so
-the spectrum's largest spur is its numerical floor. On nominal devices the
-running offset at code 32 is small, and both passes end one code below 32,
-because the search keeps a code only where the output lies below zero.
+`make spectrum` runs a 1 MHz baseband tone through the model in time at tt and
+writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
+calibration on the model with that corner's block runs and prints the codes of
+both passes, the mean code and the residual. Their last runs, in the working
+tree of 5551aa4 (the circuits and benches of c32e4d9), are summarised below,
+with `make rtl` from commit a8856ff, whose logic and flow have not changed
+since. The model is linear and noiseless in time, so the spectrum's largest
+spur is its numerical floor. On nominal devices the running offset at code 32
+is small, and both passes end one code below 32, because the search keeps a
+code only where the output lies below zero.
 
 | Target | Figures |
 |---|---|
-| make spectrum | fundamental -17.22 dBV (10 mV EMF), largest spur -209 dBc |
-| make cal CORNER=ss_cold | offset before trim 0.044 mV, codes 31 (straight) and 31 (swapped), mean code 31, residual -1.26 mV in the model, comparator offset -0.015 mV (its own block run), 255 CPU seconds |
+| make spectrum | fundamental -16.65 dBV (10 mV EMF), largest spur -207 dBc, 11 CPU seconds |
+| make cal CORNER=ss_cold | offset before trim 0.61 mV, codes 31 (straight) and 31 (swapped), mean code 31, residual -0.70 mV in the model, comparator offset -0.015 mV (its own block run), 161 CPU seconds |
 | make rtl | sar_rtl 0 failures in 700 cases a simulator, 0 unknown outputs, first strobe at cycle 1026; sar_flow setup slack 3.071 ns, hold slack 0.123 ns, no violation, 195 CPU seconds |
 
 ### 1.3 Calibration logic
