@@ -39,6 +39,8 @@ STOP = 212e-9
 # now set the step.
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
+# the divider mode is a project figure at the typical corner alone
+DIVIDER_CORNERS = ("tt",)
 # LO periods at the end of the window over which the quad gates' overlap is read
 OVERLAP_PERIODS = 8
 LO_DUTY_ERROR = 0.02
@@ -364,15 +366,14 @@ def main(arguments):
         if len(arguments) not in (2, 3):
             raise MeasureError("--noise-only takes the conversion gain in dB and may take the OTA's noise gain ratio")
         return noise_only(setting, *(float(word) for word in arguments[1:]))
-    if arguments not in ([], ["--divider"]):
+    if arguments:
         raise MeasureError(f"unknown arguments {arguments}")
-    mode = "divider" if arguments else "pin"
     parameters, drive_phase = blocks.signal_path(setting)
     found = model.icarus(setting.folder, "gain", dict(parameters, RF_EMF=RF_EMF))
     modelled, model_v0, model_v180 = ngrun.need(found, "model_gain_db", "model_v0_mv", "model_v180_mv")
     groups = headroom_probes(setting)
-    runs = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups, mode)
-            for phase, predicted in ((0, model_v0), (180, model_v180))}
+    predictions = ((0, model_v0), (180, model_v180))
+    runs = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups) for phase, predicted in predictions}
     cpu = runs[0]["cpu"] + runs[180]["cpu"]
     points = runs[0]["points"] + runs[180]["points"]
     v0, v180 = runs[0]["out"], runs[180]["out"]
@@ -381,14 +382,10 @@ def main(arguments):
     idd = (runs[0]["idd"] + runs[180]["idd"]) / 2
     drive_idd = (runs[0]["drive"] + runs[180]["drive"]) / 2
     overlap = (runs[0]["overlap"] + runs[180]["overlap"]) / 2
-    if mode == "divider":
-        print("note: the chopper comes from the LO divider (CHSEL high) from 100 ps on")
-        print(f"gain_db = {gain_db:.4f}")
-        print(f"idd_ma = {idd * 1e3:.4f}")
-        print(f"idd_drive_ma = {drive_idd * 1e3:.4f}")
-        print(f"tran_cpu_s = {cpu:.1f}")
-        print(f"cpu_s = {ngrun.children_cpu():.1f}")
-        return
+    divider = None
+    if setting.corner in DIVIDER_CORNERS:
+        divider = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups, "divider")
+                   for phase, predicted in predictions}
 
     expected = [(True, False), (False, True)]
     decisions = sum(got == want for phase, pair in zip((0, 180), expected) for got, want in zip(runs[phase]["q"], pair))
@@ -427,6 +424,12 @@ def main(arguments):
         print(f"run_headroom_{group}_below_pct = {share * 100:.2f}")
     print(f"run_headroom_mv = {min(runs[phase]['headroom'][group][0] for phase in runs for group in groups) * 1e3:.2f}")
     print(f"cmp_decisions_ok = {decisions}")
+    if divider:
+        print("note: *_divider: the same transients with the chopper from the LO divider (CHSEL high) from 100 ps on")
+        print(f"gain_divider_db = {measure.gain_db(divider[0]['out'], divider[180]['out'], RF_EMF):.4f}")
+        print(f"idd_divider_ma = {(divider[0]['idd'] + divider[180]['idd']) / 2 * 1e3:.4f}")
+        print(f"idd_drive_divider_ma = {(divider[0]['drive'] + divider[180]['drive']) / 2 * 1e3:.4f}")
+        cpu += divider[0]["cpu"] + divider[180]["cpu"]
     print(f"tran_cpu_s = {cpu:.1f}")
     print(f"tran_points = {points}")
     print(f"cpu_s = {ngrun.children_cpu():.1f}")

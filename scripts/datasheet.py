@@ -36,7 +36,6 @@ LOGIC_BENCHES = {
 SECTION_OF_BENCH = {
     "conversion": 4,
     "drive":      4,
-    "divider":    4,
     "ota_loop":   4,
     "cm_loops":   4,
     "startup":    4,
@@ -173,9 +172,9 @@ DRIVE_CURRENT_COLUMNS = [
     ("idd_drive_ma", "Share of supply (%)", share_of_supply),
 ]
 DIVIDER_COLUMNS = [
-    ("gain_db",      "Gain (dB)"),
-    ("idd_ma",       "Supply (mA)"),
-    ("idd_drive_ma", "Drive (mA)", magnitude("idd_drive_ma")),
+    ("gain_divider_db",      "Gain (dB)"),
+    ("idd_divider_ma",       "Supply (mA)"),
+    ("idd_drive_divider_ma", "Drive (mA)", magnitude("idd_drive_divider_ma")),
 ]
 OFFSET_COLUMNS = [
     ("before_mv",      "Before (mV)"),
@@ -1231,16 +1230,16 @@ def clock_inputs(sheet, channel):
 
 def divider_mode(sheet, channel):
     lines = title("4.4 Chopper from the LO divider", "-")
-    source = f"{sheet.shown(channel.folder)}/spec/divider"
-    runs = bench_figures(channel, "divider")
+    source = f"{sheet.shown(channel.folder)}/spec/conversion"
+    runs = [one for one in bench_figures(channel, "conversion") if one[1] is not None and "gain_divider_db" in one[1]]
     if runs:
-        lines += paragraph("With CHSEL high the chopper comes from the LO divider. The divider testbench repeats the "
-                           "conversion transients in that mode, with CHSEL rising at 100 ps so that the operating point "
-                           f"still sees the chopper held by its pins. Its figures are listed below from the command.log "
-                           f"of each run folder in {source}, simulated on {netlist_of(channel, 'divider')}.")
+        lines += paragraph("With CHSEL high the chopper comes from the LO divider. At the typical corner the conversion "
+                           "testbench repeats its transients in that mode, with CHSEL rising at 100 ps so that the "
+                           f"operating point still sees the chopper held by its pins. The figures are listed below from "
+                           f"the command.log of the run folder in {source}, simulated on {netlist_of(channel, 'conversion')}.")
         lines += figures_table(channel, runs, DIVIDER_COLUMNS, "Corner")
     else:
-        lines += sheet.lack("table of the divider mode", f"the {CHANNEL} run left no divider run folders in {source}")
+        lines += sheet.lack("table of the divider mode", f"no conversion run of the {CHANNEL} run printed gain_divider_db in {source}")
     return lines
 
 

@@ -351,7 +351,7 @@ def test_clock_and_conversion_tables_of_the_case(project, tmp_path):
     assert "tt,9.78,4.1,6.92,1.23,1.52" in text
     assert "ff_hot,17.2,0.0117,1.039,15.8,0.0106,1.035" in text
     assert '"tt, 85 C",1683,18.49,39.18,4e-06,39.15,6.4e-06' in text
-    assert "runs/northchop/spec/divider" in text and "tt,23.04,3.798,0.869" in text
+    assert "runs/northchop/spec/conversion" in text and "tt,23.04,3.798,0.869" in text
 
 
 def test_clock_source_table_follows_ngrun(project, tmp_path, monkeypatch):
