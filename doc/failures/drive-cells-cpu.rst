@@ -21,5 +21,10 @@ tolerance trtol was raised from the default 7 to 100, each step checked on
 the same decks at tt: 40 against 7 moved the conversion gain from 23.823 to
 23.835 dB and halved the transient time, and 100 against 40 moved it from
 23.842 to 23.834 dB and an untrimmed offset from 4.337 to 4.323 mV in three
-quarters of the time. The start-up bench now stops at the first checkpoint
-from 2.4 us at which every common-mode node has settled.
+quarters of the time. The start-up bench stops at checkpoints from 2.4 us
+once every common-mode node has settled, but its check reads raw values, which
+the chopper's spikes keep about 20 mV from their means on OP/ON, so in the CI
+runs every start-up run went on to 4 us. The offset windows are four and six
+periods shorter, with further windows for a sample that is not settled, and
+the divider-mode transients run inside the conversion bench, which signoff
+dispatches first, and not in a bench of their own.

@@ -270,15 +270,21 @@ start-up deck prints ngspice's transient time (tran_cpu_s).
 The drive cells first doubled the CPU of every LO-rate transient (528 s
 against about 250 s for a conversion phase at tt), because every transistor
 adds to every step and lo_drive's staggered edges add steps. The levers that
-paid for them and for the new benches are a slimmer chop_drive (39
-transistors against 77) and lo_drive (18 against 28), trtol = 100, start-up
-runs that stop once settled, and offset windows four and two periods shorter
-with extensions for a sample that needs them
-(doc/failures/drive-cells-cpu.rst). The benches are dispatched in the order of
-their rows, so the divider bench's single long run comes first among the
-project's rows. An earlier clean-clone run of a3ca27a, with the offset
-windows at 24 to 30 and 12 to 18 periods and the divider's row last, took
-30 min 16 s and 170.7 CPU-minutes, 16 s over the wall-time budget.
+paid for them and for the new benches are a slimmer chop_drive (39 transistors
+against 77) and lo_drive (18 against 28), trtol = 100, and offset windows
+four and six periods shorter, with extensions for a sample that needs them
+(doc/failures/drive-cells-cpu.rst). signoff dispatches benches in the order of
+their rows, the locked rows first, so the divider-mode transients run inside
+the conversion bench at tt, which starts at once, and not in a bench of their
+own behind every locked bench. The start-up runs stop at checkpoints, but
+their check uses raw values, which the chopper's spikes on OP/ON keep about 20
+mV from their means, so every run went on to 4 us and the checkpoints saved
+nothing. Earlier clean-clone runs on this machine took 30 min 16 s and 170.7
+CPU-minutes (a3ca27a, windows of 24 to 30 and 12 to 18 periods, the divider in
+a bench of its own), 27 min 19 s and 148.4 CPU-minutes (c32e4d9, windows of 20
+to 26 and 10 to 16), and 32 min 48 s and 189.4 CPU-minutes (a37c485, the same
+code as c32e4d9), whose benches all took 16 to 60% more CPU for the same
+simulations.
 
 ### 1.6 Accuracy of the shorter runs
 
@@ -287,7 +293,7 @@ held quad states is imposed on the operating point by a bench current that
 falls to zero in the first 100 ps (ngrun.settled_start). The trimmed run also
 takes the residual that the untrimmed run measured, and each conversion run
 the output that the model predicts for its RF phase. The offset windows are
-20 to 26 chopper periods untrimmed and 10 to 16 trimmed, and a window whose
+20 to 26 chopper periods untrimmed and 6 to 12 trimmed, and a window whose
 half-window means differ by more than 0.1 mV is followed by the next one, at
 most twice. The conversion bench runs each RF phase in a 0.21 us transient.
 Start-up stops at the first checkpoint from 2.4 us at which every
