@@ -284,7 +284,13 @@ CPU-minutes (a3ca27a, windows of 24 to 30 and 12 to 18 periods, the divider in
 a bench of its own), 27 min 19 s and 148.4 CPU-minutes (c32e4d9, windows of 20
 to 26 and 10 to 16), and 32 min 48 s and 189.4 CPU-minutes (a37c485, the same
 code as c32e4d9), whose benches all took 16 to 60% more CPU for the same
-simulations.
+simulations. A clean-clone run of dd3cb1a (the divider transients inside the
+conversion bench, trimmed window 6 to 12) ran while the machine was as slow as
+for a37c485: its spec stage took 1509 s against 1206 s and 1546 s, with
+10,259 s of bench CPU. The 30-minute budget was met in one of these runs and
+missed by 16 s to about 3 minutes in the others, while the CPU stayed within
+200 CPU-minutes in each. A start-up check on chopper-period means, in place of
+raw values, is the next lever.
 
 ### 1.6 Accuracy of the shorter runs
 
@@ -320,6 +326,7 @@ The checks of the shorter runs are listed below.
 | Untrimmed offset, tt sample 1 (mV), trtol 100 against 40, same deck | 4.337 | 4.323 | extracted, working tree of this change |
 | Offset before trim, largest change over the 15 samples (mV), windows 24 to 30 and 12 to 18 against 20 to 26 and 10 to 16 periods | | 0.087 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
 | Offset after trim, largest change over the 15 samples (mV), the same | | 0.015 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
+| Offset after trim, largest change over the 15 samples (mV), trimmed window 10 to 16 against 6 to 12 periods, codes unchanged | | 0.050 | extracted, clean-clone runs of c32e4d9 and dd3cb1a |
 The 40 ps ceiling moved the conversion gain by 0.14 dB when the bench drove
 the quads with 40 ps edges, so the conversion bench keeps 10 ps
 (doc/failures/conversion-step-ceiling.rst); with the drive cells the average
