@@ -14,7 +14,7 @@ JOBS    := $(shell nproc)
 
 CORNER  := ss_cold
 
-.PHONY: typ corners crossings duty layout pex cal rtl spectrum datasheet test deps unit headroom signoff pending
+.PHONY: typ corners crossings duty drive-modes layout pex cal rtl spectrum datasheet test deps unit headroom signoff pending
 
 # ==============================================================================
 # Design runs
@@ -27,18 +27,25 @@ corners:
 	$(SIGNOFF) sim $(CONFIG) conversion offset --out $(BUILD)/corners
 
 # block benches at the crossed process, supply and temperature ends, on the
-# schematics, and the conversion bench on the extracted core, outside CI;
-# start-up runs last because it is the longest
+# schematics, the drive and conversion benches on the extracted core, and VDDC
+# apart from VDD at ss, -20 C, outside CI; start-up runs last because it is
+# the longest
 crossings: pex
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml headroom ota_loop cm_loops comparator --schematic -j $(JOBS) --out $(BUILD)/crossings/blocks || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml conversion -j $(JOBS) --out $(BUILD)/crossings/conversion || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml drive conversion -j $(JOBS) --out $(BUILD)/crossings/conversion || status=1; \
+	$(SIGNOFF) sim benches/vddc_split.toml drive conversion -j $(JOBS) --out $(BUILD)/crossings/vddc_split || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml startup --schematic -j $(JOBS) --out $(BUILD)/crossings/startup || status=1; \
 	exit $$status
 
 # chop attenuation against the chopper pins' duty error in both modes, at tt
 duty:
 	$(SIGNOFF) sim $(CONFIG) chop_duty --corner tt --out $(BUILD)/duty
+
+# the chopper after the drive supply ramp and after a step from divider to pin
+# mode at each divider state, both corners at once
+drive-modes:
+	$(SIGNOFF) sim $(CONFIG) drive_modes --corner tt,ss_cold -j 2 --out $(BUILD)/drive_modes
 
 # ==============================================================================
 # Model and logic

@@ -270,7 +270,7 @@ def flicker_fit(density, reference=FLICKER_REFERENCE):
     return {"s_w": white, "s_f": flicker, "f0": reference, "fit_error_db": error}
 
 
-def load_commutation(setting, node, mode="pin", chop_duty=ngrun.CHOP_DUTY):
+def load_commutation(setting, node, mode="pin", chop_duty=None, lo_duty=None):
     """eps, the share of a DC current at one source's drain that reaches the outputs with the chopper running.
 
     The load is driven through chop_drive by the bench's chopper pins with
@@ -286,19 +286,22 @@ def load_commutation(setting, node, mode="pin", chop_duty=ngrun.CHOP_DUTY):
     range leaves it no virtual ground, so such a load is read again with OP
     and ON joined by a source, which takes any DC.
     """
-    found = commutation_run(setting, node, mode, chop_duty, "tia")
+    found = commutation_run(setting, node, mode, chop_duty, lo_duty, "tia")
     swing = max(abs(value) for value in ngrun.need(found, "swing_plus", "swing_minus"))
     if swing > TIA_RANGE:
         print(f"note: eps ({mode} mode) is read with OP and ON joined, because the load drove the TIA "
               f"{swing:.3f} V out of balance, past its {TIA_RANGE:.1f} V range")
-        found = commutation_run(setting, node, mode, chop_duty, "joined")
+        found = commutation_run(setting, node, mode, chop_duty, lo_duty, "joined")
     held, plus, minus = ngrun.need(found, "held_swing", "running_plus", "running_minus")
     return abs(plus - minus) / (2 * PERTURBATION), held / (2 * PERTURBATION)
 
 
-def commutation_run(setting, node, mode, chop_duty, fixture):
-    """The held and running difference currents of one commutation deck, TIA or joined fixture."""
-    clocks = ngrun.clock_pulses(setting, chop_duty=chop_duty)
+def commutation_run(setting, node, mode, chop_duty, lo_duty, fixture):
+    """The held and running difference currents of one commutation deck, TIA or joined fixture.
+
+    A duty error left as None takes the corner's sense (ngrun.duty_error).
+    """
+    clocks = ngrun.clock_pulses(setting, chop_duty=chop_duty, lo_duty=lo_duty)
     start, stop = (periods * TCHOP for periods in COMMUTATION_PERIODS)
     vdd = setting.vdd
     if mode == "pin":

@@ -31,19 +31,16 @@ WINDOW = (14 * TCHOP, 20 * TCHOP)
 STROBES = (166e-9, 196e-9)
 SWAPS = [(181e-9, 1)]
 STOP = 212e-9
-# The pins keep ngrun's defects (LIP high 52%, LIN 10 ps late, CIP high 51%,
-# CIN 10 ps late). To first order the gain depends on the size of the LO duty
-# error and not on its sign, and lo_drive takes both phases from LIP, so LIN's
-# skew never reaches the quads. A 40 ps ceiling moved gain_db by 0.14 dB at tt
-# when the bench drove the quads with 40 ps edges; the drive cells' own edges
-# now set the step.
+# The pins keep ngrun's defects, their duty errors in the sense of the drive
+# cells' own residuals at the corner (ngrun.DUTY_SENSE), so that the two add.
+# A 40 ps ceiling moved gain_db by 0.14 dB at tt when the bench drove the
+# quads with 40 ps edges; the drive cells' own edges now set the step.
 STEP_CEILING = 10e-12
 SETTLE_TOLERANCE = 0.3e-3
 # the divider mode is a project figure at the typical corner alone
 DIVIDER_CORNERS = ("tt",)
-# LO periods at the end of the window over which the quad gates' overlap is read
+# LO periods at the end of the window over which the quad gates' overlap and duty are read
 OVERLAP_PERIODS = 8
-LO_DUTY_ERROR = 0.02
 KELVIN_OFFSET = 273.15
 
 # Zin across OP/ON with the TIA loop open and the clocks running. A floating
@@ -149,16 +146,36 @@ meas tran q_swapped find v(cmpq) at={STROBES[1] + 10e-9:.6e}
     if not points:
         raise MeasureError("the transient log lacks its step count")
     found = ngrun.values(text)
-    first, second, idd, drive_idd, straight, swapped = ngrun.need(found, "out_first", "out_second", "idd",
-                                                                  "idd_drive", "q_straight", "q_swapped")
+    first, second, idd, drive_idd, straight, swapped, held = ngrun.need(found, "out_first", "out_second", "idd", "idd_drive",
+                                                                        "q_straight", "q_swapped", "held_mean")
     vdsat = ngrun.need(found, *(f"vdsat_{index}" for index in range(len(probes))))
     headroom = running_headroom(setting.folder / f"{name}_vds.dat", groups, vdsat, (end - TCHOP, end))
     times, columns = measure.read_columns(setting.folder / f"{name}_lo.dat", 2)
     times, (lop, lon) = drive.window(times, columns, end - OVERLAP_PERIODS * TLO, end)
     overlap = drive.overlap(times, lop, lon, setting.vdd, TLO)
-    return {"overlap": overlap, "out": measure.settled(first, second, SETTLE_TOLERANCE), "idd": -idd, "drive": drive_idd,
+    duty = drive.duty(times, lop, lon, setting.vdd, TLO)
+    return {"overlap": overlap, "duty": duty, "first": first, "second": second, "held_mean": held, "idd": -idd, "drive": drive_idd,
             "q": (straight > setting.vdd / 2, swapped > setting.vdd / 2), "headroom": headroom,
             "cpu": ngrun.transient_seconds(text), "points": int(points[1])}
+
+
+def settled_transient(setting, phase, predicted, groups, mode="pin"):
+    """transient() whose window must settle; an unsettled one is run once more from the output it reached.
+
+    The start comes from the model's predicted output, and a model a few
+    percent off leaves the window a few tenths of a millivolt short of
+    settled, so the second run starts from the first one's last half-window
+    mean and is judged alone.
+    """
+    run = transient(setting, phase, predicted, groups, mode)
+    if abs(run["second"] - run["first"]) > SETTLE_TOLERANCE:
+        print(f"note: the {mode}-mode run at RF phase {phase:.1f} was not settled ({run['first'] * 1e3:.4f} against "
+              f"{run['second'] * 1e3:.4f} mV) and ran again from its last half-window mean")
+        cpu = run["cpu"]
+        run = transient(setting, phase, run["second"] - run["held_mean"], groups, mode)
+        run["cpu"] += cpu
+    run["out"] = measure.settled(run["first"], run["second"], SETTLE_TOLERANCE)
+    return run
 
 
 def impedance_source(plus, minus, step=IMPEDANCE_STEP, switch=IMPEDANCE_SWITCH):
@@ -255,14 +272,15 @@ print all
     return text
 
 
-def noise_estimate(setting, gain, baseband_text, rf_text, load_output, ota_scale=1.0):
+def noise_estimate(setting, gain, baseband_text, rf_text, load_output, ota_scale=1.0, lo_duty=0.5):
     """Input-referred noise at 100 kHz, nV/rtHz, as the sum of its terms.
 
     load_output is the chopped load's output noise at 100 kHz from the model,
     V/rtHz, which stands in for the load's devices of the held-quad run.
     ota_scale is the running noise gain over the held one, which the OTA's
     devices take; the held run shows neither the chopper's nor the quad's
-    conductance across OP/ON.
+    conductance across OP/ON. lo_duty is the quads' commutation duty, whose
+    error passes a share |2 D - 1| of the gm pair's flicker to the output.
     """
     kelvin = setting.temp + KELVIN_OFFSET
     found = ngrun.values(baseband_text)
@@ -298,7 +316,7 @@ def noise_estimate(setting, gain, baseband_text, rf_text, load_output, ota_scale
         "baseband": measure.baseband_noise(bb_terms, gain),
         "ota": measure.baseband_noise(ota_terms, gain) * measure.finite(ota_scale, "OTA noise gain ratio"),
         "switching": switching * rf_ohm / gain,
-        "pair_flicker_leak": measure.baseband_noise(pair_flicker, gain) * 2 * LO_DUTY_ERROR,
+        "pair_flicker_leak": measure.baseband_noise(pair_flicker, gain) * abs(2 * measure.finite(lo_duty, "LO duty") - 1),
         "load_chopped": measure.baseband_noise({"load": load_output}, gain),
     }
     source = measure.rf_side_noise(source_terms, transfer)
@@ -315,10 +333,13 @@ def load_output_noise(setting, parameters):
     return chopped * 1e-12 * transimpedance, unchopped * 1e-12 * transimpedance, load
 
 
-def print_noise(noise, terms, source, held_load, model_load):
+def print_noise(noise, terms, source, held_load, model_load, lo_duty=None):
     print("note: noise_nv is an estimate from .noise with the quads held, scaled for switching, "
           "with the load's chopped noise at 100 kHz from the model in place of the load's devices")
-    print(f"note: the pair flicker leak assumes an LO duty error of {LO_DUTY_ERROR:.0%}")
+    if lo_duty is None:
+        print("note: the pair flicker leak takes a 50 % LO duty, because no transient of this run measured it")
+    else:
+        print(f"note: the pair flicker leak takes the LO commutation duty of the gain transients, {lo_duty * 100:.3f} %")
     print(f"noise_nv = {noise * 1e9:.4f}")
     print(f"noise_source_nv = {source * 1e9:.4f}")
     for name, value in terms.items():
@@ -327,11 +348,12 @@ def print_noise(noise, terms, source, held_load, model_load):
     print(f"noise_load_model_unchopped_nv = {model_load * 1e9:.4f}")
 
 
-def noise_only(setting, gain_db, ota_scale=None):
+def noise_only(setting, gain_db, ota_scale=None, lo_duty_pct=None):
     """The noise estimate alone, referred through a given conversion gain.
 
     ota_scale, the running over the held noise gain, is measured unless it is
-    given.
+    given. The LO commutation duty may be given in percent; without it the
+    pair flicker leak is taken at a 50 % duty and the note says so.
     """
     gain = 10 ** (gain_db / 20)
     parameters, _ = blocks.signal_path(setting)
@@ -340,8 +362,10 @@ def noise_only(setting, gain_db, ota_scale=None):
     if ota_scale is None:
         impedance = input_impedance(setting)
         ota_scale = impedance["running"]["noise_gain"] / impedance["held"]["noise_gain"]
-    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, ota_scale)
-    print_noise(noise, terms, source, held, unchopped / gain)
+    lo_duty = None if lo_duty_pct is None else lo_duty_pct / 100
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, ota_scale,
+                                                0.5 if lo_duty is None else lo_duty)
+    print_noise(noise, terms, source, held, unchopped / gain, lo_duty)
     if impedance:
         print_impedance(impedance)
     else:
@@ -363,8 +387,9 @@ def print_impedance(impedance):
 def main(arguments):
     setting = ngrun.Setting()
     if arguments[:1] == ["--noise-only"]:
-        if len(arguments) not in (2, 3):
-            raise MeasureError("--noise-only takes the conversion gain in dB and may take the OTA's noise gain ratio")
+        if len(arguments) not in (2, 3, 4):
+            raise MeasureError("--noise-only takes the conversion gain in dB and may take the OTA's noise gain ratio "
+                               "and the LO duty in percent")
         return noise_only(setting, *(float(word) for word in arguments[1:]))
     if arguments:
         raise MeasureError(f"unknown arguments {arguments}")
@@ -373,7 +398,7 @@ def main(arguments):
     modelled, model_v0, model_v180 = ngrun.need(found, "model_gain_db", "model_v0_mv", "model_v180_mv")
     groups = headroom_probes(setting)
     predictions = ((0, model_v0), (180, model_v180))
-    runs = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups) for phase, predicted in predictions}
+    runs = {phase: settled_transient(setting, phase + drive_phase, predicted * 1e-3, groups) for phase, predicted in predictions}
     cpu = runs[0]["cpu"] + runs[180]["cpu"]
     points = runs[0]["points"] + runs[180]["points"]
     v0, v180 = runs[0]["out"], runs[180]["out"]
@@ -382,10 +407,13 @@ def main(arguments):
     idd = (runs[0]["idd"] + runs[180]["idd"]) / 2
     drive_idd = (runs[0]["drive"] + runs[180]["drive"]) / 2
     overlap = (runs[0]["overlap"] + runs[180]["overlap"]) / 2
+    lo_duty = (runs[0]["duty"] + runs[180]["duty"]) / 2
     divider = None
     if setting.corner in DIVIDER_CORNERS:
-        divider = {phase: transient(setting, phase + drive_phase, predicted * 1e-3, groups, "divider")
-                   for phase, predicted in predictions}
+        # each divider-mode run starts from the settled output of its pin-mode twin, which the model predicts less well
+        divider = {phase: settled_transient(setting, phase + drive_phase, runs[phase]["out"] - runs[phase]["held_mean"],
+                                            groups, "divider")
+                   for phase, _ in predictions}
 
     expected = [(True, False), (False, True)]
     decisions = sum(got == want for phase, pair in zip((0, 180), expected) for got, want in zip(runs[phase]["q"], pair))
@@ -393,7 +421,8 @@ def main(arguments):
     chopped, unchopped, load = load_output_noise(setting, parameters)
     impedance = input_impedance(setting)
     scale = impedance["running"]["noise_gain"] / impedance["held"]["noise_gain"]
-    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, scale)
+    noise, terms, source, held = noise_estimate(setting, gain, baseband_noise(setting), rf_noise(setting), chopped, scale,
+                                                lo_duty)
     print(f"v0_mv = {v0 * 1e3:.4f}")
     print(f"v180_mv = {v180 * 1e3:.4f}")
     print(f"gain_db = {gain_db:.4f}")
@@ -414,7 +443,8 @@ def main(arguments):
     print(f"model_gain_db = {modelled:.4f}")
     print(f"model_error_db = {abs(modelled - gain_db):.4f}")
     print(f"model_load_eps = {load['EPS']:.4e}")
-    print_noise(noise, terms, source, held, unchopped / gain)
+    print(f"lo_duty_pct = {lo_duty * 100:.4f}")
+    print_noise(noise, terms, source, held, unchopped / gain, lo_duty)
     print_impedance(impedance)
     print("note: running headroom is VDS - VDSAT over the last chopper period of the window, VDSAT from the operating point")
     for group in groups:

@@ -20,14 +20,16 @@ LO_STOP = 12 * TLO
 LO_WINDOW = (LO_STOP - 8 * TLO, LO_STOP)
 CHOP_STOP = 3 * TCHOP
 CHOP_WINDOW = (CHOP_STOP - 2 * TCHOP, CHOP_STOP)
-DIVIDER_STOP = 4 * TCHOP
-DIVIDER_WINDOW = (DIVIDER_STOP - 2 * TCHOP, DIVIDER_STOP)
+# three chopper periods in the window give two whole periods between rising crossings
+DIVIDER_STOP = 5 * TCHOP
+DIVIDER_WINDOW = (DIVIDER_STOP - 3 * TCHOP, DIVIDER_STOP)
 PERIOD_TOLERANCE = 0.01
 
 # step ceilings
 # Against 2 ps, a 5 ps ceiling moved the chopper crossing by 0.0007 VDD at tt
-# in 40 % of the time. The divider run reports only its duty, which moved by
-# 0.006 % at 10 ps, and 2 ps would cost it about 60 s of CPU.
+# in 40 % of the time. The divider run reports its duty, which moved by
+# 0.006 % at 10 ps, and its period, whose error is read to a fraction of the
+# ceiling by interpolation between points.
 LO_CEILING = 2e-12
 CHOP_CEILING = 5e-12
 DIVIDER_CEILING = 10e-12
@@ -35,6 +37,20 @@ DIVIDER_CEILING = 10e-12
 # chopper runs: stop, window, step ceiling
 CHOP_RUNS = {"pin":     (CHOP_STOP, CHOP_WINDOW, CHOP_CEILING),
              "divider": (DIVIDER_STOP, DIVIDER_WINDOW, DIVIDER_CEILING)}
+
+# Pin defects of the runs. The LO runs take the pins' duty error in both
+# senses and their skew in both signs, so that the crossing row sees the worst
+# and the cell's own duty error shows as the residual of the two senses. The
+# chopper's own error is read with a 50 % pin and both skew signs, and the
+# senses are run beside it.
+LO_CASES = ((+1, +1), (-1, +1), (+1, -1), (-1, -1))
+CHOP_CASES = ((0, +1), (0, -1), (+1, +1), (-1, +1))
+# Mismatch samples run the LO with an I and a Q cell, in both senses where
+# the own duty error is sampled and in one elsewhere, and the divider where
+# its row is sampled.
+SAMPLE_LO_CASES = ((+1, +1), (-1, +1))
+SAMPLE_LO_BOTH_SENSES = ("ss_cold",)
+DIVIDER_SAMPLE_CORNERS = ("ss_cold", "ff_hot")
 
 CAP_FREQUENCY = 100e6
 LO_PINS = ("lip", "lin")
@@ -155,6 +171,36 @@ def delay(times, a, b, vdd, period, reference):
     return sum(delays) / len(delays)
 
 
+def period_error(times, a, b, vdd, period):
+    """Largest distance of a period between successive crossings where a rises over b from the expected period."""
+    rises = [time for time, _, rising in crossings(times, a, b, vdd, period) if rising]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} rising crossing in the record, two are needed for a period")
+    return max(abs(later - earlier - period) for earlier, later in zip(rises, rises[1:]))
+
+
+def own_duty_error(duties, pin_error):
+    """Largest distance of a duty from 50 % beyond the pins' own duty error, percentage points."""
+    if not duties:
+        raise MeasureError("no duty was measured")
+    for value in duties:
+        if not 0 < measure.finite(value, "duty") < 100:
+            raise MeasureError(f"a duty of {value:g} % is not a duty")
+    return max(abs(value - 50) for value in duties) - abs(measure.finite(pin_error, "pin duty error")) * 100
+
+
+def duty_residual(plus, minus):
+    """The cell's own duty error, percentage points: the mean of the duties with the pins' error in both senses, less 50."""
+    return (measure.finite(plus, "duty") + measure.finite(minus, "duty")) / 2 - 50
+
+
+def sense_agrees(residual, sense):
+    """1 where a table's sense is the sign of the measured residual, else 0."""
+    if sense not in (-1, 1):
+        raise MeasureError(f"a sense of {sense!r} is neither +1 nor -1")
+    return int((measure.finite(residual, "residual") >= 0) == (sense > 0))
+
+
 def window(times, columns, start, stop):
     """The record between start and stop, with points interpolated at both ends."""
     if start < times[0] or stop > times[-1] or stop <= start:
@@ -186,11 +232,18 @@ def pin_capacitance(found, pin, states=("low", "high")):
 # Decks
 # ==============================================================================
 
-def lo_circuit():
-    return """
+def lo_circuit(quadrature=False, clocks=None):
+    """lo_drive into the mixer quad, LOC into chop_drive held in pin mode as in the channel.
+
+    With quadrature a second cell, with its own mixer quad, chop_drive and
+    pin sources of the same waveform (clocks), stands beside the first, as
+    the Q channel's will; in a mismatch sample the two cells draw apart.
+    """
+    text = """
 XBIAS IBS   VBMIX VBLOAD VBOTA VCM VDD 0 bias
 XLO   LIP   LIN   LOP   LON   LOC   VDDC  0     lo_drive
 XMIX  RFP   RFN   LOP   LON   OP    ON    VBMIX VDD 0 mixer
+XCHD  CIP   CIN   CHSEL LOC   CHP   CHN   VDDC  0     chop_drive
 * OP and ON held at VCM, where the load's CMFB keeps them
 Eop   OP    0     VCM   0     1
 Eon   ON    0     VCM   0     1
@@ -198,12 +251,30 @@ Eon   ON    0     VCM   0     1
 XDL   VBLOAD VBLOAD 0   0     sg13_lv_nmos w=16u l=2u ng=8
 XDO   VBOTA VBOTA 0     0     sg13_lv_nmos w=16u l=2u ng=8
 """
+    if quadrature:
+        if clocks is None:
+            raise MeasureError("the Q cell needs the I cell's pin waveforms")
+        text += f"""* Q cell, the same pin waveforms
+Vliqp LIQPS 0     pulse({' '.join(clocks['vlip'])})
+Vliqn LIQNS 0     pulse({' '.join(clocks['vlin'])})
+Rliqp LIQPS LIQP  50
+Rliqn LIQNS LIQN  50
+XLOQ  LIQP  LIQN  LOQP  LOQN  LOCQ  VDDC  0     lo_drive
+XMIXQ RFP   RFN   LOQP  LOQN  OPQ   ONQ   VBMIX VDD 0 mixer
+XCHDQ CIP   CIN   CHSEL LOCQ  CHPQ  CHNQ  VDDC  0     chop_drive
+Eopq  OPQ   0     VCM   0     1
+Eonq  ONQ   0     VCM   0     1
+"""
+    return text
 
 
-def chop_circuit(setting, mode):
-    """The chopper drive into the joined load, with lo_drive clocking its divider."""
-    clocks = ngrun.clock_pulses(setting)
-    vdd = setting.vdd
+def chop_circuit(setting, mode, chop_duty=None, chop_skew=ngrun.CHOP_SKEW):
+    """The chopper drive into the joined load, with lo_drive clocking its divider.
+
+    A chopper duty error left as None takes the corner's sense.
+    """
+    clocks = ngrun.clock_pulses(setting, chop_duty=chop_duty, chop_skew=chop_skew)
+    vdd = setting.vddc
     if mode == "pin":
         sources = [f"Vcip  CIPS  0     pulse({' '.join(clocks['vcip'])})",
                    f"Vcin  CINS  0     pulse({' '.join(clocks['vcin'])})",
@@ -219,43 +290,57 @@ def chop_circuit(setting, mode):
                    f"Vlip  LIPS  0     dc {vdd} ac 0", "Vlin  LINS  0     dc 0 ac 0", "Vsel  CHSEL 0     dc 0 ac 0"]
     else:
         raise MeasureError(f"unknown chopper mode {mode!r}")
-    return blocks.load_fixture(setting) + "\n".join(["* pins", *sources,
+    # The drive decks read no current, so the fixture's sense source goes: with
+    # the LO running in pin mode its output stalled the time step.
+    fixture = "\n".join(line for line in blocks.load_fixture(setting).split("\n") if not line.startswith("Hsense"))
+    return fixture + "\n".join([*ngrun.clock_supply(setting), "* pins", *sources,
         "Rcip  CIPS  CIP   100", "Rcin  CINS  CIN   100", "Rlip  LIPS  LIP   50", "Rlin  LINS  LIN   50",
         "", "* drive cells, the quad gates on LOP and LON",
-        "XLO   LIP   LIN   LOP   LON   LOC   VDD   0     lo_drive",
-        "XCHD  CIP   CIN   CHSEL LOC   CHP   CHN   VDD   0     chop_drive",
+        "XLO   LIP   LIN   LOP   LON   LOC   VDDC  0     lo_drive",
+        "XCHD  CIP   CIN   CHSEL LOC   CHP   CHN   VDDC  0     chop_drive",
         "Clop  LOP   0     0.3p", "Clon  LON   0     0.3p", ""])
 
 
 def transient_control(name, stop, nodes, ceiling):
-    # run 10 ps past the window, so that its end lies inside the record
+    # Run 25 ps past the window, so that its end lies inside the record. At
+    # 10 ps the run ended on the start of an LIP edge, where the divider run
+    # stopped with a time step too small at ff_hot.
     return f"""
 .save {' '.join(f'v({node})' for node in nodes)}
 .control
-tran 1p {stop + 10e-12:.6e} 0 {ceiling:.3e}
+tran 1p {stop + 25e-12:.6e} 0 {ceiling:.3e}
 wrdata {name}.dat {' '.join(f'v({node})' for node in nodes)}
 rusage trantime
 .endc
 """
 
 
-def capacitance_control(pins, levels, vdd, low_only=()):
+def capacitance_control(pins, levels, vdd, low_only=(), complements=None):
     """Control lines that read each pin's capacitance at both DC levels, the others held at their own.
 
     pins maps a pin node to its source, levels the node to its held level in
-    volts; the pins in low_only are read at 0 V alone. ngspice gives a
-    source's current from its positive node through the source, so the
-    current into the pin is -i(source).
+    volts; the pins in low_only are read at 0 V alone. complements maps a pin
+    to the pin that a clock source would hold at the opposite level meanwhile
+    (LIN against LIP), because the receiver's lock is contested with both
+    pins at one level. ngspice gives a source's current from its positive
+    node through the source, so the current into the pin is -i(source).
     """
+    complements = complements or {}
     lines = [f"alter {source} acmag = 0" for source in pins.values()]
     for pin, source in pins.items():
         lines.append(f"alter {source} acmag = 1")
         states = (("low", 0.0),) if pin in low_only else (("low", 0.0), ("high", vdd))
+        other = complements.get(pin)
         for name, level in states:
-            lines += [f"alter {source} dc = {level}", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+            lines.append(f"alter {source} dc = {level}")
+            if other:
+                lines.append(f"alter {pins[other]} dc = {vdd - level}")
+            lines += [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                       f"let {pin}_{name}_cap = imag(-i({source}) / v({pin})) / (2 * pi * {CAP_FREQUENCY:g})",
                       f"print {pin}_{name}_cap"]
         lines += [f"alter {source} dc = {levels[pin]}", f"alter {source} acmag = 0"]
+        if other:
+            lines.append(f"alter {pins[other]} dc = {levels[other]}")
     return "\n".join(lines) + "\n"
 
 
@@ -263,75 +348,163 @@ def capacitance_control(pins, levels, vdd, low_only=()):
 # Runs
 # ==============================================================================
 
-def lo_drive(setting):
-    """Crossing, overlap, duty and delay of LOP and LON into the mixer quad."""
-    deck = setting.top("LO drive into the mixer quad, outputs held")
-    deck += ngrun.stimulus(setting, chop="held", rf=0, rf_ac=False, loads=False) + lo_circuit()
-    deck += transient_control("lo_drive", LO_STOP, ("lip", "lop", "lon"), LO_CEILING)
-    ngrun.run(setting, "drive_lo", deck)
-    times, columns = measure.read_columns(setting.folder / "lo_drive.dat", 3)
-    times, (lip, lop, lon) = window(times, columns, *LO_WINDOW)
+def case_name(sense, skew):
+    return f"{'plus' if sense > 0 else 'minus' if sense < 0 else 'zero'}_{'late' if skew > 0 else 'early'}"
+
+
+def lo_drive(setting, sense, skew, quadrature=False, duty_error=None):
+    """Crossing, overlap, duty and delay of LOP and LON into the mixer quad, and of the Q cell's lines with quadrature.
+
+    sense is the sign of the pins' duty error (LIP high longer for +1), skew
+    the sign of LIN's skew (late for +1); a duty_error given in place of the
+    bench's LO_DUTY sets the pins' error itself.
+    """
+    if duty_error is None:
+        defects, name = {"lo_duty": sense * ngrun.LO_DUTY}, f"lo_{case_name(sense, skew)}"
+    else:
+        defects, name = {"lo_duty": duty_error}, f"lo_duty_{round(duty_error * 1000)}_{case_name(0, skew)}"
+    defects["lo_skew"] = skew * ngrun.LO_SKEW
+    deck = setting.top(f"LO drive into the mixer quad, outputs held, {name}")
+    deck += ngrun.stimulus(setting, chop="held", rf=0, rf_ac=False, loads=False, defects=defects)
+    deck += lo_circuit(quadrature, ngrun.clock_pulses(setting, **defects))
+    nodes = ("lip", "lop", "lon") + (("liqp", "loqp", "loqn") if quadrature else ())
+    deck += transient_control(name, LO_STOP, nodes, LO_CEILING)
+    ngrun.run(setting, f"drive_{name}", deck)
+    times, columns = measure.read_columns(setting.folder / f"{name}.dat", len(nodes))
+    times, columns = window(times, columns, *LO_WINDOW)
     vdd = setting.vdd
-    return {"lo_crossing_vdd": lowest_crossing(times, lop, lon, vdd, TLO),
-            "lo_overlap_ps": overlap(times, lop, lon, vdd, TLO) * 1e12,
-            "lo_duty_pct": duty(times, lop, lon, vdd, TLO) * 100,
-            "lo_delay_ps": delay(times, lop, lon, vdd, TLO, lip) * 1e12}
+    cells = {}
+    groups = {"i": columns[:3], "q": columns[3:]} if quadrature else {"i": columns}
+    for cell, (pin, plus, minus) in groups.items():
+        cells[cell] = {"crossing": lowest_crossing(times, plus, minus, vdd, TLO),
+                       "overlap": overlap(times, plus, minus, vdd, TLO) * 1e12,
+                       "duty": duty(times, plus, minus, vdd, TLO) * 100,
+                       "delay": delay(times, plus, minus, vdd, TLO, pin) * 1e12}
+    return cells
 
 
-def chop_drive(setting, mode):
-    """Crossing, overlap and duty of CHP and CHN into the load, pin or divider mode."""
+def chop_drive(setting, mode, duty_error=None, skew=+1):
+    """Crossing, overlap, duty and period error of CHP and CHN into the load, pin or divider mode.
+
+    A duty error left as None takes the corner's sense; skew is the sign of
+    CIN's skew (late for +1).
+    """
     stop, span, ceiling = CHOP_RUNS[mode]
-    deck = setting.top(f"chopper drive into the load, {mode} mode") + chop_circuit(setting, mode)
-    deck += transient_control(f"chop_{mode}", stop, ("chp", "chn"), ceiling)
-    ngrun.run(setting, f"drive_chop_{mode}", deck)
-    times, columns = measure.read_columns(setting.folder / f"chop_{mode}.dat", 2)
+    name = f"chop_{mode}" + ("" if duty_error is None else f"_{case_name(duty_error, skew)}")
+    deck = setting.top(f"chopper drive into the load, {name}")
+    deck += chop_circuit(setting, mode, duty_error, skew * ngrun.CHOP_SKEW)
+    deck += transient_control(name, stop, ("chp", "chn"), ceiling)
+    ngrun.run(setting, f"drive_{name}", deck)
+    times, columns = measure.read_columns(setting.folder / f"{name}.dat", 2)
     times, (chp, chn) = window(times, columns, *span)
     vdd = setting.vdd
-    return {"crossing": highest_crossing(times, chp, chn, vdd, TCHOP),
-            "overlap": overlap(times, chp, chn, vdd, TCHOP, high=False),
-            "duty": duty(times, chp, chn, vdd, TCHOP)}
+    found = {"crossing": highest_crossing(times, chp, chn, vdd, TCHOP),
+             "overlap": overlap(times, chp, chn, vdd, TCHOP, high=False),
+             "duty": duty(times, chp, chn, vdd, TCHOP)}
+    if mode == "divider":
+        found["period_error"] = period_error(times, chp, chn, vdd, TCHOP)
+    return found
 
 
 def capacitances(setting):
     """Pin capacitances, LO pins in the LO circuit and chopper pins in the chopper circuit, all held."""
-    vdd = setting.vdd
+    vdd = setting.vddc
     deck = setting.top("LO pin capacitance, held") + ngrun.stimulus(setting, lo="held", chop="held", rf=0, rf_ac=False, loads=False)
     deck += lo_circuit() + ".control\n"
-    deck += capacitance_control({"lip": "vlip", "lin": "vlin"}, {"lip": vdd, "lin": 0.0}, vdd) + ".endc\n"
+    deck += capacitance_control({"lip": "vlip", "lin": "vlin"}, {"lip": vdd, "lin": 0.0}, vdd,
+                                complements={"lip": "lin", "lin": "lip"}) + ".endc\n"
     found = ngrun.values(ngrun.run(setting, "drive_cap_lo", deck))
     deck = setting.top("chopper pin capacitance, held") + chop_circuit(setting, "held") + ".control\nalter vdh acmag = 0\n"
     # CHSEL high with LOC stopped leaves the divider's dynamic nodes without an
     # operating point, so CHSEL is read in pin mode alone
     deck += capacitance_control({"cip": "vcip", "cin": "vcin", "chsel": "vsel"}, {"cip": vdd, "cin": 0.0, "chsel": 0.0}, vdd,
-                                low_only=("chsel",))
+                                low_only=("chsel",), complements={"cip": "cin", "cin": "cip"})
     deck += ".endc\n"
     found.update(ngrun.values(ngrun.run(setting, "drive_cap_chop", deck)))
     return {pin: pin_capacitance(found, pin, ("low",) if pin == "chsel" else ("low", "high")) for pin in LO_PINS + CHOP_PINS}
+
+
+def lo_figures(runs):
+    """The LO figures over the runs of both pin senses, {(sense, skew): {cell: figures}}."""
+    cells = sorted({cell for run in runs.values() for cell in run})
+    # the senses' mean is taken with LIN late, as the channel benches drive it
+    duties = {sense: [run["i"]["duty"] for (case, run) in runs.items() if case == (sense, +1)] for sense in (+1, -1)}
+    figures = {"lo_crossing_vdd": min(run[cell]["crossing"] for run in runs.values() for cell in cells),
+               "lo_overlap_ps": max(run[cell]["overlap"] for run in runs.values() for cell in cells),
+               "lo_duty_own_error_pct": own_duty_error([run[cell]["duty"] for run in runs.values() for cell in cells],
+                                                       ngrun.LO_DUTY),
+               "lo_delay_ps": sum(run["i"]["delay"] for run in runs.values()) / len(runs)}
+    for sense, values in duties.items():
+        if values:
+            figures[f"lo_duty_{'plus' if sense > 0 else 'minus'}_pct"] = sum(values) / len(values)
+    if duties[+1] and duties[-1]:
+        figures["lo_duty_residual_pct"] = duty_residual(figures["lo_duty_plus_pct"], figures["lo_duty_minus_pct"])
+    if "q" in cells:
+        spread = sum(run["i"]["delay"] - run["q"]["delay"] for run in runs.values()) / len(runs)
+        figures["lo_delay_q_ps"] = sum(run["q"]["delay"] for run in runs.values()) / len(runs)
+        figures["lo_iq_delay_ps"] = abs(spread)
+        figures["lo_iq_phase_deg"] = abs(spread) * 1e-12 * ngrun.FLO * 360
+    return figures
+
+
+def chop_figures(runs):
+    """The pin-mode chopper figures over its runs, {(duty sense, skew): figures}; sense 0 is a 50 % pin."""
+    zero = [run["duty"] * 100 for (sense, _), run in runs.items() if sense == 0]
+    plus = [run["duty"] * 100 for (sense, _), run in runs.items() if sense > 0]
+    minus = [run["duty"] * 100 for (sense, _), run in runs.items() if sense < 0]
+    if not zero or not plus or not minus:
+        raise MeasureError("the chopper runs lack a 50 % pin or one of the two senses")
+    return {"chop_crossing_vdd": max(run["crossing"] for run in runs.values()),
+            "chop_overlap_ps": max(run["overlap"] for run in runs.values()) * 1e12,
+            "chop_duty_pct": sum(zero) / len(zero),
+            "chop_duty_plus_pct": sum(plus) / len(plus), "chop_duty_minus_pct": sum(minus) / len(minus),
+            "chop_duty_residual_pct": duty_residual(sum(plus) / len(plus), sum(minus) / len(minus)),
+            "chop_duty_own_error_pct": max(own_duty_error(zero, 0.0), own_duty_error(plus + minus, ngrun.CHOP_DUTY))}
 
 
 def main(arguments):
     if arguments:
         raise MeasureError(f"unknown arguments {arguments}")
     setting = ngrun.Setting()
-    lo = lo_drive(setting)
-    pin = chop_drive(setting, "pin")
+    sampled = bool(setting.seed)
+    lo_cases = LO_CASES
+    if sampled:
+        lo_cases = SAMPLE_LO_CASES if setting.corner in SAMPLE_LO_BOTH_SENSES else SAMPLE_LO_CASES[:1]
+    lo = lo_figures({case: lo_drive(setting, *case, quadrature=sampled) for case in lo_cases})
+    figures = dict(lo)
+    if not sampled:
+        figures.update(chop_figures({case: chop_drive(setting, "pin", case[0] * ngrun.CHOP_DUTY, case[1]) for case in CHOP_CASES}))
+        sense = ngrun.DUTY_SENSE.get(setting.corner)
+        if sense is None:
+            raise MeasureError(f"ngrun.DUTY_SENSE has no entry for corner {setting.corner}")
+        figures["lo_sense_ok"] = sense_agrees(figures["lo_duty_residual_pct"], sense["lo"])
+        figures["chop_sense_ok"] = sense_agrees(figures["chop_duty_residual_pct"], sense["chop"])
+        figures["duty_sense_ok"] = figures["lo_sense_ok"] * figures["chop_sense_ok"]
     before = ngrun.children_cpu()
-    divider = chop_drive(setting, "divider")
+    if not sampled or setting.corner in DIVIDER_SAMPLE_CORNERS:
+        divider = chop_drive(setting, "divider")
+        figures["chop_duty_divider_pct"] = divider["duty"] * 100
+        figures["divider_period_error_ps"] = divider["period_error"] * 1e12
     divider_cpu = ngrun.children_cpu() - before
-    cap = capacitances(setting)
-    print(f"note: LO pins with {ngrun.LO_EDGE * 1e12:.0f} ps edges, LIP high {50 + ngrun.LO_DUTY * 100:.0f} % and LIN "
-          f"{ngrun.LO_SKEW * 1e12:.0f} ps late; chopper pins with {ngrun.CHOP_EDGE * 1e12:.0f} ps edges, CIP high "
-          f"{50 + ngrun.CHOP_DUTY * 100:.0f} % and CIN {ngrun.CHOP_SKEW * 1e12:.0f} ps late")
-    print("note: lo_*: lo_drive into the mixer quad, outputs held at VCM, over the last 8 of 12 LO periods")
-    print("note: chsel_cap_ff is read with CHSEL low alone")
-    print("note: chop_*: chop_drive into the joined load, over the last 2 chopper periods, of 3 in pin mode and of 4 in divider mode")
+    cap = {} if sampled else capacitances(setting)
+    print(f"note: LO pins with {ngrun.LO_EDGE * 1e12:.0f} ps edges, a duty error of {ngrun.LO_DUTY:.0%} in both senses and LIN "
+          f"{ngrun.LO_SKEW * 1e12:.0f} ps late or early; chopper pins with {ngrun.CHOP_EDGE * 1e12:.0f} ps edges, 50 % or a "
+          f"{ngrun.CHOP_DUTY:.0%} duty error in both senses, CIN {ngrun.CHOP_SKEW * 1e12:.0f} ps late or early")
+    print("note: lo_*: lo_drive into the mixer quad, outputs held at VCM, LOC into chop_drive held in pin mode, "
+          "over the last 8 of 12 LO periods; the crossing is the lowest and the overlap the longest of the runs")
+    print("note: *_residual_pct is the mean duty of the two senses with LIN (CIN) late less 50, the cell's own error as the "
+          "channel benches see it; *_own_error_pct the largest distance of a duty from 50 beyond the pins' own error, every run")
+    if sampled:
+        print("note: a mismatch sample runs the LO in both senses with LIN late, with a Q cell beside the I cell; "
+              "lo_iq_phase_deg is the phase that the two cells' delays set between the channels")
+    else:
+        print("note: duty_sense_ok is 1 where ngrun.DUTY_SENSE holds the sign of both residuals at this corner")
+        print("note: chsel_cap_ff is read with CHSEL low alone")
+    print("note: chop_*: chop_drive into the joined load, over the last 2 of 3 chopper periods in pin mode and the last 3 of 5 "
+          "in divider mode; divider_period_error_ps is the largest distance of a chopper period from 16 LO periods")
     print(f"note: the divider-mode transient took {divider_cpu:.1f} s of CPU")
-    for name, value in lo.items():
-        print(f"{name} = {value:.4f}")
-    print(f"chop_crossing_vdd = {pin['crossing']:.4f}")
-    print(f"chop_overlap_ps = {pin['overlap'] * 1e12:.4f}")
-    print(f"chop_duty_pct = {pin['duty'] * 100:.4f}")
-    print(f"chop_duty_divider_pct = {divider['duty'] * 100:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for pin_name, value in cap.items():
         print(f"{pin_name}_cap_ff = {value * 1e15:.3f}")
     print(f"cpu_s = {ngrun.children_cpu():.1f}")

@@ -21,14 +21,40 @@ EDGE = 50e-12
 RF_EMF = 10e-3
 
 # Defects of a real clock source at the pins: edges (0 to 100%), duty error
-# (LIP or CIP high for longer) and skew (LIN or CIN late). A bench may turn a
-# sign where the other one hurts its figure.
+# (LIP or CIP high for longer, in the sense of DUTY_SENSE) and skew (LIN or
+# CIN late). A bench may turn a sign where the other one hurts its figure.
 LO_EDGE = 80e-12
 LO_DUTY = 0.02
 LO_SKEW = 10e-12
 CHOP_EDGE = 100e-12
 CHOP_DUTY = 0.01
 CHOP_SKEW = 10e-12
+
+# Sense of the pins' duty errors at each corner: the sign of the drive cell's
+# own duty residual there (lo_duty_residual_pct and chop_duty_residual_pct of
+# the drive bench, which prints duty_sense_ok = 0 where this table disagrees),
+# so that the pins' error adds to the cell's own and never cancels it.
+DUTY_SENSE = {
+    "tt":                {"lo": -1, "chop": +1},
+    "ss_cold":           {"lo": -1, "chop": +1},
+    "ff_hot":            {"lo": -1, "chop": +1},
+    # make crossings (crossings.toml and vddc_split.toml)
+    "ss_1v14_85c":       {"lo": +1, "chop": +1},
+    "ff_1v14_85c":       {"lo": -1, "chop": +1},
+    "ff_1v26_m20c":      {"lo": -1, "chop": +1},
+    "tt_rwcs":           {"lo": -1, "chop": +1},
+    "tt_rbcs":           {"lo": -1, "chop": +1},
+    "sf_1v14_m20c":      {"lo": -1, "chop": +1},
+    "sf_1v14_85c":       {"lo": -1, "chop": +1},
+    "sf_1v26_m20c":      {"lo": -1, "chop": +1},
+    "sf_1v26_85c":       {"lo": -1, "chop": +1},
+    "fs_1v14_m20c":      {"lo": -1, "chop": +1},
+    "fs_1v14_85c":       {"lo": -1, "chop": +1},
+    "fs_1v26_m20c":      {"lo": -1, "chop": +1},
+    "fs_1v26_85c":       {"lo": -1, "chop": +1},
+    "ss_cold_vddc_low":  {"lo": -1, "chop": +1},
+    "ss_cold_vddc_high": {"lo": -1, "chop": +1},
+}
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such command|unable to open|too (few|many) parameters")
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -49,6 +75,8 @@ class Setting:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.seed = os.environ.get("SIGNOFF_SEED", "")
+        # a corner may give the clock drive a supply of its own
+        self.vddc = float(os.environ.get("SIGNOFF_VDDC") or self.vdd)
         self.root = pathlib.Path.cwd()
 
     def top(self, title):
@@ -139,30 +167,31 @@ def stimulus(setting, lo="run", chop="run", phase=0.0, rf=RF_EMF, code=32, strob
     vdd = setting.vdd
     # phase 0 puts the RF peak in the middle of the LIP-high half period
     rf_phase = phase - 360 * FLO * EDGE
-    lines = [f"Vdd   VDD   0     {vdd}",
-             "* clock drive supply, through an ammeter",
-             "Vddc  VDD   VDDC  0",
-             "* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
-             "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
-    clocks = clock_pulses(setting, **(defects or {}))
+    lines = [f"Vdd   VDD   0     {vdd}"]
+    lines += clock_supply(setting)
+    lines += ["* IBIAS, 20 uA into the pin from 1 Mohm and 1 pF",
+              "Iib   0     IBS   20u", "Rib   IBS   0     1meg", "Cib   IBS   0     1p"]
+    running = "run" in (lo, chop)
+    clocks = clock_pulses(setting, **(defects or {})) if running else {}
+    level = getattr(setting, "vddc", vdd)
     if lo == "run":
         lines += ["* LO, 1960 MHz, 50 ohm a line, with the pin defects; LIP rises through mid-level at EDGE",
                   f"Vlip  LIPS  0     pulse({' '.join(clocks['vlip'])})",
                   f"Vlin  LINS  0     pulse({' '.join(clocks['vlin'])})"]
     else:
-        lines += ["* LO held, LOP high", f"Vlip  LIPS  0     {vdd}", "Vlin  LINS  0     0"]
+        lines += ["* LO held, LOP high", f"Vlip  LIPS  0     {level}", "Vlin  LINS  0     0"]
     lines += ["Rlip  LIPS  LIP   50", "Rlin  LINS  LIN   50"]
     if chop == "run":
         lines += ["* chopper, LO/16, 100 ohm a line, with the pin defects, edges centred on LO edges",
                   f"Vcip  CIPS  0     pulse({' '.join(clocks['vcip'])})",
                   f"Vcin  CINS  0     pulse({' '.join(clocks['vcin'])})"]
     else:
-        lines += ["* chopper held, CHP high", f"Vcip  CIPS  0     {vdd}", "Vcin  CINS  0     0"]
+        lines += ["* chopper held, CHP high", f"Vcip  CIPS  0     {level}", "Vcin  CINS  0     0"]
     lines += ["Rcip  CIPS  CIP   100", "Rcin  CINS  CIN   100"]
     if mode == "pin":
         lines += ["* chopper from the pins", "Vsel  CHSEL 0     0"]
     elif mode == "divider":
-        lines += ["* chopper from the LO divider after the operating point", f"Vsel  CHSEL 0     pwl(0 0 100p {vdd})"]
+        lines += ["* chopper from the LO divider after the operating point", f"Vsel  CHSEL 0     pwl(0 0 100p {level})"]
     else:
         raise MeasureError(f"unknown chopper mode {mode!r}")
     lines += ["* RF source, 100 ohm differential, EMF peak split between the sides"]
@@ -223,20 +252,41 @@ def rf_steps(rf, rf_phase, flip):
     return lines
 
 
-def clock_pulses(setting, lo_duty=LO_DUTY, lo_skew=LO_SKEW, chop_duty=CHOP_DUTY, chop_skew=CHOP_SKEW):
+def clock_supply(setting):
+    """VDDC through an ammeter, from VDD or from a level of its own."""
+    vddc = getattr(setting, "vddc", setting.vdd)
+    if vddc == setting.vdd:
+        return ["* clock drive supply, through an ammeter", "Vddc  VDD   VDDC  0"]
+    return [f"* clock drive supply at {vddc} V, through an ammeter", f"Vddr  VDDR  0     {vddc}", "Vddc  VDDR  VDDC  0"]
+
+
+def duty_error(setting, clock):
+    """The pins' duty error of the LO or chopper in the sense that adds to the drive cell's own at this corner."""
+    corner = getattr(setting, "corner", None)
+    if corner not in DUTY_SENSE:
+        raise MeasureError(f"no duty sense is set for corner {corner!r}; run the drive bench there and add it to DUTY_SENSE")
+    return DUTY_SENSE[corner][clock] * {"lo": LO_DUTY, "chop": CHOP_DUTY}[clock]
+
+
+def clock_pulses(setting, lo_duty=None, lo_skew=LO_SKEW, chop_duty=None, chop_skew=CHOP_SKEW):
     """Pulse words of the LO and chopper pin sources; each pair starts with LIN and CIN high.
 
     LIP (CIP) is high for (0.5 + duty) of the period at mid-level, and LIN
-    (CIN) is its complement, late by the skew.
+    (CIN) is its complement, late by the skew. A negative skew delays LIP
+    (CIP) instead, so that no source starts before zero. A duty left as None
+    takes the corner's sense (duty_error). The pins swing to VDDC.
     """
-    vdd = setting.vdd
+    vdd = getattr(setting, "vddc", setting.vdd)
+    lo_duty = duty_error(setting, "lo") if lo_duty is None else lo_duty
+    chop_duty = duty_error(setting, "chop") if chop_duty is None else chop_duty
 
     def pair(edge, period, duty, skew):
         width = (0.5 + duty) * period - edge
-        if not 0 < width < period - 2 * edge or EDGE - edge / 2 + min(skew, 0) < 0:
+        if not 0 < width < period - 2 * edge or EDGE - edge / 2 < 0 or abs(skew) >= period / 4:
             raise MeasureError(f"a duty error of {duty:g} or a skew of {skew:g} s does not fit the clock")
         words = [f"{edge:.6e}", f"{edge:.6e}", f"{width:.6e}", f"{period:.6e}"]
-        return ([f"{EDGE - edge / 2:.6e}"] + words, [f"{EDGE - edge / 2 + skew:.6e}"] + words)
+        start = EDGE - edge / 2
+        return ([f"{start + max(-skew, 0):.6e}"] + words, [f"{start + max(skew, 0):.6e}"] + words)
 
     lo_p, lo_n = pair(LO_EDGE, TLO, lo_duty, lo_skew)
     chop_p, chop_n = pair(CHOP_EDGE, TCHOP, chop_duty, chop_skew)

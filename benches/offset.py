@@ -22,9 +22,8 @@ from ngrun import TCHOP
 # through the LO overlap, which no held state shows. With that in place the
 # windows moved from 24 to 30 and 12 to 18 periods to 20 to 26 and 6 to 12;
 # at 10 to 16 no trimmed run's halves had differed by more than 0.03 mV.
-# The pins keep ngrun's defects. The chopper's duty error leaves a share of
-# the load's mismatch uncommuted in either sign, and the sample's own
-# mismatch sets the sign of the offset, so neither sense is the worse one.
+# The pins keep ngrun's defects, their duty errors in the sense of the drive
+# cells' own residuals at the corner (ngrun.DUTY_SENSE), so that the two add.
 WINDOWS = {"untrimmed": (20 * TCHOP, 26 * TCHOP), "trimmed": (6 * TCHOP, 12 * TCHOP)}
 STEP_CEILING = 40e-12
 SETTLE_TOLERANCE = 0.1e-3

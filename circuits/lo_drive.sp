@@ -5,69 +5,79 @@
 .subckt lo_drive LIP LIN LOP LON LOC VDD VSS
 
 * ==============================================================================
-* Phase split
+* Input stage
 * ==============================================================================
 
-* Both phases come from the LIP edge alone, so the skew between the pins never
-* moves a crossing. The anti-phase path is one inverter with extra load
-* against two in the in-phase path, matched by ratio so that it tracks the
-* corners; a transmission gate in its place was nearly off at mid-rail at
-* ss_cold. The quads' commutation duty sits 2.5 to 4 points below the pin's. LOC, the divider's clock, is taken ahead of the overlap stage,
-* because LOP is held high through the overlap; the divider counts one of its
-* edges, so its polarity does not matter.
-XI1N  LOC   LIP   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
-XI1P  LOC   LIP   VDD   VDD  sg13_lv_pmos w=16u  l=0.13u ng=4
-* taper of about three into the NOR inputs
-XIPN  SP    LOC   VSS   VSS  sg13_lv_nmos w=12u  l=0.13u ng=2
-XIPP  SP    LOC   VDD   VDD  sg13_lv_pmos w=24u  l=0.13u ng=4
+* Two matched inverters, one a pin, locked complementary by cross-coupled
+* NMOS, so that both phases follow the crossing of LIP and LIN rather than
+* either pin alone. The input devices are drawn at 0.2u. At minimum length the
+* PMOS length spread alone moved the duty by about 0.17 % a sigma, and the pin
+* skew reached the duty with opposite signs at ss_cold and ff_hot; the longer
+* devices cut both to about half. Their width is held by the pin capacitance
+* (about 75 fF). The input PMOS is the stronger, so that with both pins low
+* both phases sit high rather than at the lock's unstable point.
+XIPN  AP    LIP   VSS   VSS  sg13_lv_nmos w=8u    l=0.2u   ng=4
+XIPP  AP    LIP   VDD   VDD  sg13_lv_pmos w=27u   l=0.2u   ng=8
+XINN  AN    LIN   VSS   VSS  sg13_lv_nmos w=8u    l=0.2u   ng=4
+XINP  AN    LIN   VDD   VDD  sg13_lv_pmos w=27u   l=0.2u   ng=8
 
-XINN  SN    LIP   VSS   VSS  sg13_lv_nmos w=12u  l=0.13u ng=2
-XINP  SN    LIP   VDD   VDD  sg13_lv_pmos w=24u  l=0.13u ng=4
-* matching load; a MIM capacitor, because a gate load costs simulation time
-* in every channel transient
-XSL   SN    VSS   cap_cmim w=6u   l=6u
+* lock
+* The width sets how the pin skew reaches the duty. With LIN late a wider
+* lock raises the duty by about 0.2 % a micron at every corner; ss_cold sits
+* above ff_hot by about 0.3 %, and 7.2u centres ss_cold, where the mismatch
+* samples run.
+XLPN  AP    AN    VSS   VSS  sg13_lv_nmos w=7.2u  l=0.13u  ng=2
+XLNN  AN    AP    VSS   VSS  sg13_lv_nmos w=7.2u  l=0.13u  ng=2
 
-* LIN sees about the input capacitance of LIP and drives nothing
-XDL   LIN   VSS   cap_cmim w=7.2u l=7.2u
+* divider clock, and a dummy that loads AN as LOC loads AP
+XCPN  LOC   AP    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XCPP  LOC   AP    VDD   VDD  sg13_lv_pmos w=2u    l=0.13u  ng=1
+XCNN  LOCD  AN    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u  ng=1
+XCNP  LOCD  AN    VDD   VDD  sg13_lv_pmos w=2u    l=0.13u  ng=1
 
 * ==============================================================================
 * Overlap stage
 * ==============================================================================
 
 * Cross-coupled NOR gates give predrive lows that never overlap, so the
-* inverted outputs overlap high: RN rises, and LON falls, only once RP has
-* fallen and LOP is rising. The overlap is about one NOR delay.
-XRPA  RP    SP    VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
-XRPB  RP    RN    VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
-XRPC  RPM   RN    VDD   VDD  sg13_lv_pmos w=32u  l=0.13u ng=5
-XRPD  RP    SP    RPM   VDD  sg13_lv_pmos w=32u  l=0.13u ng=5
+* inverted outputs overlap high. AN is in phase with LIP. The NOR has no
+* pull-down on its cross-coupled input: the lock holds AN high whenever RN is
+* high, and the lighter RP then settles within its short high pulse.
+* A rise of RP or RN that is still settling at the next fall passes the pins'
+* duty error on with gain (1.14 at ss_cold with a 12u pull-down and 32u PMOS).
+* The wide upper PMOS, gated by the late cross-coupled input, and the 16u
+* pull-down bring it to about 1.04.
+XRPA  RP    AN    VSS   VSS  sg13_lv_nmos w=16u   l=0.13u  ng=2
+XRPC  RPM   RN    VDD   VDD  sg13_lv_pmos w=48u   l=0.13u  ng=6
+XRPD  RP    AN    RPM   VDD  sg13_lv_pmos w=28u   l=0.13u  ng=4
 
-XRNA  RN    SN    VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
-XRNB  RN    RP    VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
-XRNC  RNM   RP    VDD   VDD  sg13_lv_pmos w=32u  l=0.13u ng=5
-XRND  RN    SN    RNM   VDD  sg13_lv_pmos w=32u  l=0.13u ng=5
+XRNA  RN    AP    VSS   VSS  sg13_lv_nmos w=16u   l=0.13u  ng=2
+XRNC  RNM   RP    VDD   VDD  sg13_lv_pmos w=48u   l=0.13u  ng=6
+XRND  RN    AP    RNM   VDD  sg13_lv_pmos w=28u   l=0.13u  ng=4
 
 * ==============================================================================
 * Drivers
 * ==============================================================================
 
 * each line carries two quad gates (60u x 0.13u), about 0.3 pF with wiring.
-* The pull-down is the stronger, so that a falling output leaves the overlap
-* fast: both quad switches conduct through the overlap, and their mismatch
-* then sets an offset. 20u/40u gave 98 ps above VDD/2 at ss_cold, 32u/28u
-* gives 73 ps with the crossing at 0.92 VDD.
-XOPN  LOP   RP    VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=8
-XOPP  LOP   RP    VDD   VDD  sg13_lv_pmos w=28u  l=0.13u ng=7
-XONN  LON   RN    VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=8
-XONP  LON   RN    VDD   VDD  sg13_lv_pmos w=28u  l=0.13u ng=7
+* The pull-down sets the overlap, and with it the crossing. At 20u it gives
+* about the overlap that a 32u pull-down gave with the lighter NOR, and it
+* loads RP and RN less, which lowers the duty gain above and the current. A
+* weaker pull-down lengthens the overlap, in which both quad switches conduct
+* and their mismatch sets an offset.
+XOPN  LOP   RP    VSS   VSS  sg13_lv_nmos w=20u   l=0.13u  ng=5
+XOPP  LOP   RP    VDD   VDD  sg13_lv_pmos w=28u   l=0.13u  ng=7
+XONN  LON   RN    VSS   VSS  sg13_lv_nmos w=20u   l=0.13u  ng=5
+XONP  LON   RN    VDD   VDD  sg13_lv_pmos w=28u   l=0.13u  ng=7
 
 * ==============================================================================
 * Estimated wire loads, removed when the block is drawn
 * ==============================================================================
 
-CWSP  SP    VSS   5f
-CWSN  SN    VSS   5f
+CWAP  AP    VSS   10f
+CWAN  AN    VSS   10f
 CWRP  RP    VSS   10f
 CWRN  RN    VSS   10f
+CWLC  LOC   VSS   5f
 
 .ends lo_drive

@@ -294,3 +294,111 @@ or run yet.
        least 0.89), ``drive`` at every corner; ``running_headroom``;
        ``supply_current`` with the drive cells; ``conversion``'s
        ``overlap_cost_db``.
+
+6 Cases of the review of the landed clock drive
+===============================================
+
+The landed clock drive was read by a reviewer who had no part in it, and the
+findings were checked on this machine on the landed design. The table below
+holds them with the second cut of the drive cells and the benches that cover
+them. G5 comes from the review of the changed plan and concerns the same pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - The pins' duty errors cancelled the drive cells' own. chop_drive alone
+       moved the chopper duty by -0.98, -2.25 and -0.32 points at tt, ss_cold
+       and ff_hot, so CIP high 51% brought it back near 50%; with 49% the
+       chop bench read 26.7 to 29.4 dB at tt.
+     - serious
+     - Every bench takes the pins' duty errors in the sense of the drive
+       cells' own residuals at its corner, from ``ngrun.DUTY_SENSE``, which
+       the drive bench checks against its measured residuals. The duty table
+       of the datasheet runs from -5 to +5% in both modes.
+     - Project row ``duty_sense`` (``drive.duty_sense_ok`` at every corner);
+       ``drive`` runs both senses of both pins at every corner;
+       ``test_the_default_duty_takes_the_corner_sense``,
+       ``test_every_signed_off_corner_has_a_sense``,
+       ``test_the_start_up_deck_takes_the_chopper_sense``; ``make duty``.
+   * - F2
+     - lo_drive made one phase through one inverter and a MIM load and the
+       other through two, and LIN drove nothing, so its commutation duty sat
+       2.6 to 5.9 points below the pin's.
+     - serious
+     - LIP and LIN drive two matched inverters locked complementary by
+       cross-coupled devices, so that both phases follow the pins' crossing.
+       The noise estimate takes |2D - 1| from the duty of its own transients.
+     - Project rows ``lo_duty_own_error`` (every corner, at most 0.5%) and
+       ``lo_duty_own_error_samples`` (ss_cold, five samples); ``conversion``
+       prints ``lo_duty_pct`` and ``noise_pair_flicker_leak_nv``;
+       ``test_lo_figures_over_both_senses_and_skews``.
+   * - F3
+     - In pin mode the divider's nodes had no static level; D4 ended at 0.74
+       to 1.37 V depending on the ramp and on the divider's state when CHSEL
+       fell.
+     - serious
+     - Every divider node is held by a full-swing device while CHSEL is low,
+       and the select gate cuts the divider off in pin mode.
+     - ``make drive-modes`` (supply ramp and CHSEL falling at each of the 16
+       divider states, tt and ss_cold); project rows of ``drive_modes`` in CI
+       at ss_cold (one ramp and the worst mode change).
+   * - F4
+     - The divider ran on nominal devices only, was checked by counting
+       crossings, and carried no wire loads.
+     - minor
+     - The chopper period in divider mode is checked against 16 LO periods,
+       over the mismatch samples at ss_cold and ff_hot, with wire loads on
+       the divider nodes and LOC.
+     - Project rows ``divider_period`` and ``divider_period_samples``
+       (``drive.divider_period_error_ps``, at most 1 ps);
+       ``test_a_period_one_part_in_1000_off_reads_half_a_picosecond``.
+   * - F5
+     - Divider mode drew 6.92 mA at tt, and the supply row was judged in pin
+       mode only.
+     - minor
+     - Supply current in divider mode is a project row.
+     - Project row ``supply_current_divider`` (``conversion.idd_divider_ma``
+       at tt, at most 7 mA).
+   * - F6
+     - The offset bench's 15-minute time-out failed three samples on a
+       loaded machine; the machine's speed varies by up to 60%.
+     - serious
+     - Every bench's time-out is at least four times its slowest clean run,
+       extension windows included. Start-up stops at the first checkpoint at
+       which the chopper-period means have settled.
+     - The fresh-clone CI run and the README's CPU table.
+   * - F7
+     - VDDC was only ever equal to VDD; with VDD at 1.26 V and VDDC at 1.14 V
+       at ss, -20 C the running headroom fell to 1.4 mV.
+     - minor
+     - A corner may give VDDC a level of its own, and the clock pins swing
+       to it. The datasheet states how far VDDC may sit from VDD.
+     - ``benches/vddc_split.toml`` (``make crossings``): conversion and drive
+       at ss, -20 C with VDD and VDDC at opposite ends;
+       ``test_a_split_clock_supply_has_its_own_source``.
+   * - F8
+     - lo_drive's delay spread over the samples by 5.9 ps at tt and 8.1 ps at
+       ss_cold, several degrees between two cells of a Q channel.
+     - serious
+     - The drive bench runs an I and a Q cell on the same pin waveforms in
+       every mismatch sample and prints the phase their delays set. The
+       timing devices of the second cut are sized with it in view.
+     - Printed rows ``lo_delay_samples`` and ``lo_iq_phase`` (every corner,
+       five samples); ``test_the_iq_phase_from_two_cells_either_way``.
+   * - G5
+     - With the pins' 2% duty error the commutation duty is 52.5 or 47.5%
+       even with a perfect cell, and phases from each pin separately would
+       lower the crossing by 45 mV at ss_cold.
+     - serious
+     - The drive's duty is stated with the pins' defects in both senses, and
+       both phases come from the one edge of the pins' crossing. IIP2 in both
+       senses belongs to the IIP2 measurement, which is not built.
+     - ``drive`` with the pins' skew in both signs at every corner (the
+       ``lo_crossing`` row takes the lowest crossing of the runs).

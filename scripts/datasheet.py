@@ -149,16 +149,22 @@ CHOP_COLUMNS = [
     ("eps_divider",            "Uncommuted share, divider"),
 ]
 LO_DRIVE_COLUMNS = [
-    ("lo_crossing_vdd", "Crossing (VDD)"),
-    ("lo_overlap_ps",   "Overlap (ps)"),
-    ("lo_duty_pct",     "Duty (%)"),
-    ("lo_delay_ps",     "Delay from LIP (ps)"),
+    ("lo_crossing_vdd",       "Crossing (VDD)"),
+    ("lo_overlap_ps",         "Overlap (ps)"),
+    ("lo_duty_plus_pct",      "Duty, LIP high 52% (%)"),
+    ("lo_duty_minus_pct",     "Duty, LIP high 48% (%)"),
+    ("lo_duty_residual_pct",  "Own residual (%)"),
+    ("lo_duty_own_error_pct", "Own error (%)"),
+    ("lo_delay_ps",           "Delay from LIP (ps)"),
 ]
 CHOP_DRIVE_COLUMNS = [
-    ("chop_crossing_vdd",     "Crossing (VDD)"),
-    ("chop_overlap_ps",       "Overlap (ps)"),
-    ("chop_duty_pct",         "Duty, pins (%)"),
-    ("chop_duty_divider_pct", "Duty, divider (%)"),
+    ("chop_crossing_vdd",       "Crossing (VDD)"),
+    ("chop_overlap_ps",         "Overlap (ps)"),
+    ("chop_duty_pct",           "Duty, 50% pins (%)"),
+    ("chop_duty_residual_pct",  "Own residual (%)"),
+    ("chop_duty_own_error_pct", "Own error (%)"),
+    ("chop_duty_divider_pct",   "Duty, divider (%)"),
+    ("divider_period_error_ps", "Divider period error (ps)"),
 ]
 PIN_CAPACITANCE_COLUMNS = [
     ("lip_cap_ff",   "LIP (fF)"),
@@ -195,9 +201,14 @@ CLOCKS = {
 SOURCE_RESISTOR = re.compile(r"R\w*\s+\S+\s+(LIP|LIN|CIP|CIN)\s+(\S+)")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
+# make crossings runs the conversion bench with VDDC apart from VDD
+SPLIT_CONFIG = pathlib.Path("benches") / "vddc_split.toml"
+SPLIT_FIGURES = ("gain_db", "run_headroom_mv")
+
 # make duty writes the chopper duty table outside the signoff runs
 DUTY_FOLDER = pathlib.Path("spec") / "chop_duty" / "tt"
-DUTY_FIGURE = re.compile(r"duty_(pin|divider)_(\d+)_(eps|attenuation_db)")
+DUTY_FIGURE = re.compile(r"duty_(pin|divider)_([mp])(\d+)_(eps|attenuation_db)")
+LO_DUTY_FIGURE = re.compile(r"lo_duty_([mp])(\d+)_pct")
 DUTY_MODES = ("pin", "divider")
 
 SWEEP_COLUMNS = ("frequency_hz", "unchopped_a2hz", "chopped_a2hz")
@@ -409,27 +420,70 @@ def read_clock_source(path):
     return clocks
 
 
+def duty_label(tenths):
+    """A signed duty error in tenths of a percent as make duty names it: m50 for -50, p5 for +5."""
+    return f"{'m' if tenths < 0 else 'p'}{abs(tenths)}"
+
+
+def read_duty_sense(path):
+    """{corner: {"lo": +1 or -1, "chop": +1 or -1}}, the sense of the pins' duty errors in benches/ngrun.py."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        tree = ast.parse(path.read_text())
+    except (SyntaxError, ValueError) as error:
+        raise DatasheetError(f"{path} does not parse: {error}") from None
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name) \
+                and node.targets[0].id == "DUTY_SENSE":
+            try:
+                senses = ast.literal_eval(node.value)
+            except ValueError:
+                raise DatasheetError(f"{path}:{node.lineno}: DUTY_SENSE is not a plain table") from None
+            if not isinstance(senses, dict) or not senses or any(
+                    not isinstance(sense, dict) or sorted(sense) != ["chop", "lo"] or not set(sense.values()) <= {-1, 1}
+                    for sense in senses.values()):
+                raise DatasheetError(f"{path}:{node.lineno}: DUTY_SENSE must give each corner an lo and a chop sense of +1 or -1")
+            return senses
+    raise DatasheetError(f"{path} sets no DUTY_SENSE")
+
+
 def read_duty_table(path):
-    """({error in tenths of a percent: {(mode, figure): value}}, notes) of the chop_duty bench's command.log."""
+    """({error in tenths of a percent: {(mode, figure): value}}, notes) of the chop_duty bench's command.log.
+
+    Each row also holds ("lo", "duty_pct"), the LO's commutation duty at that
+    error of the LO pins.
+    """
     figures, notes = read_figures(path)
     rows = {}
     for name, values in figures.items():
         match = DUTY_FIGURE.fullmatch(name)
-        if not match:
+        lo = LO_DUTY_FIGURE.fullmatch(name)
+        if not match and not lo:
             continue
         if len(values) > 1:
             raise DatasheetError(f"{path}: {name} is printed {len(values)} times")
-        rows.setdefault(int(match[2]), {})[(match[1], match[3])] = values[0]
+        if match:
+            tenths = int(match[3]) * (-1 if match[2] == "m" else 1)
+            rows.setdefault(tenths, {})[(match[1], match[4])] = values[0]
+        else:
+            tenths = int(lo[2]) * (-1 if lo[1] == "m" else 1)
+            rows.setdefault(tenths, {})[("lo", "duty_pct")] = values[0]
     if not rows:
         raise DatasheetError(f"{path} holds no duty_MODE_ERROR_FIGURE line")
-    for label, found in rows.items():
+    for tenths, found in rows.items():
+        label = duty_label(tenths)
         lacking = [f"duty_{mode}_{label}_{figure}" for mode in DUTY_MODES for figure in ("eps", "attenuation_db")
                    if (mode, figure) not in found]
+        if ("lo", "duty_pct") not in found:
+            lacking.append(f"lo_duty_{label}_pct")
         if lacking:
             raise DatasheetError(f"{path} lacks {', '.join(lacking)}")
         for mode in DUTY_MODES:
             if not 0 <= found[(mode, "eps")] <= 1:
                 raise DatasheetError(f"{path}: duty_{mode}_{label}_eps is {found[(mode, 'eps')]:g}, not a share")
+        if not 0 < found[("lo", "duty_pct")] < 100:
+            raise DatasheetError(f"{path}: lo_duty_{label}_pct is {found[('lo', 'duty_pct')]:g}, not a duty")
     return dict(sorted(rows.items())), notes
 
 
@@ -1175,6 +1229,7 @@ def electrical(sheet, channel, rows):
 
     lines += clock_inputs(sheet, channel)
     lines += divider_mode(sheet, channel)
+    lines += vddc_split(sheet)
     return lines
 
 
@@ -1183,15 +1238,21 @@ def clock_inputs(sheet, channel):
     bench = sheet.root / CLOCK_BENCH
     if bench.is_file():
         clocks = read_clock_source(bench)
+        senses = read_duty_sense(bench)
         lines += paragraph(f"Every channel testbench drives the clock pins from sources with the defects of a real clock "
                            f"source, listed below as {CLOCK_BENCH.as_posix()} sets them. LIP (CIP) is high for half a "
-                           "period plus the duty error, and LIN (CIN) is its complement, late by the skew. Each pin is "
-                           "fed through its own series resistor, the source resistance. A testbench may reverse the sign of the duty error or "
-                           "the skew where the other sign is worse for its figure.")
+                           "period plus or minus the duty error, and LIN (CIN) is its complement, late by the skew. Each "
+                           "pin is fed through its own series resistor, the source resistance.")
         lines += table(["Clock", "Pins", "Edge, 0 to 100% (ps)", "Duty error (%)", "Skew (ps)", "Source resistance (ohm)"],
                        [[clock, ", ".join(found["pins"]), number(found["edge"] * 1e12), number(found["duty"] * 100),
                          number(found["skew"] * 1e12), " and ".join(dict.fromkeys(number(ohm) for ohm in found["ohms"]))]
                         for clock, found in clocks.items()])
+        lines += paragraph("The duty errors take the sign of the drive cells' own duty residual at each corner, as the "
+                           "drive testbench measures it, so that the pins' error adds to the cells' own. The high time of "
+                           "LIP and CIP at each corner is listed below.")
+        lines += table(["Corner", "LIP high (%)", "CIP high (%)"],
+                       [[corner, number(50 + sense["lo"] * clocks["LO"]["duty"] * 100),
+                         number(50 + sense["chop"] * clocks["chopper"]["duty"] * 100)] for corner, sense in senses.items()])
     else:
         lines += sheet.lack("table of the clock source conditions", f"{CLOCK_BENCH.as_posix()} is missing")
 
@@ -1199,16 +1260,19 @@ def clock_inputs(sheet, channel):
     runs = bench_figures(channel, "drive")
     if runs:
         lines += paragraph("The drive testbench runs lo_drive into the mixer quad, with the mixer outputs held at VCM, "
-                           "and chop_drive into the chopped load, from pins with these defects. The crossing is the "
-                           "level at which the two phases cross, over VDD, the lowest for the LO and the highest for the "
-                           "chopper. The overlap is the mean time per crossing in which both phases are above VDD/2 "
-                           "(LO) or both below it (chopper). The duty is the share of the period with the P phase above "
-                           "the N phase, and the delay runs from the rising mid-level crossing of LIP to the next rise "
+                           "and chop_drive into the chopped load, from pins with these defects in both senses and both "
+                           "skew signs. The crossing is the level at which the two phases cross, over VDD, the lowest "
+                           "for the LO and the highest for the chopper. The overlap is the mean time per crossing in "
+                           "which both phases are above VDD/2 (LO) or both below it (chopper). The duty is the share of "
+                           "the period with the P phase above the N phase. A cell's own residual is the mean duty of the "
+                           "two senses less 50%, and its own error the largest distance of a duty from 50% beyond the "
+                           "pins' own error. The delay runs from the rising mid-level crossing of LIP to the next rise "
                            f"of LOP over LON. The LO figures are listed below from the command.log of each run folder "
                            f"in {source}, simulated on {netlist_of(channel, 'drive')}.")
         lines += figures_table(channel, runs, LO_DRIVE_COLUMNS, "Corner")
-        lines += paragraph("The chopper figures of the same runs are listed below. The divider duty is read with CHSEL "
-                           "high, where the chopper comes from LO/16.")
+        lines += paragraph("The chopper figures of the same runs are listed below. The divider duty and period are read "
+                           "with CHSEL high, where the chopper comes from LO/16, and the period error is the largest "
+                           "distance of a chopper period from 16 LO periods.")
         lines += figures_table(channel, runs, CHOP_DRIVE_COLUMNS, "Corner")
         lines += paragraph("The input capacitance of each clock pin in the same runs is listed below. Each pin gives "
                            "the larger of its values held low and held high, except CHSEL, which is read held low alone.")
@@ -1225,6 +1289,44 @@ def clock_inputs(sheet, channel):
         lines += figures_table(channel, runs, DRIVE_CURRENT_COLUMNS, "Corner")
     else:
         lines += sheet.lack("drive current", f"the {CHANNEL} run left no conversion run folders in {source}")
+    return lines
+
+
+def vddc_split(sheet):
+    """The running figures with VDDC and VDD at opposite ends of the supply range, from make crossings."""
+    lines = title("4.5 Clock drive supply apart from VDD", "-")
+    name = "table of the clock drive supply apart from VDD"
+    config = sheet.root / SPLIT_CONFIG
+    folder = sheet.root / "build" / "crossings" / "vddc_split" / "spec" / "conversion"
+    if not config.is_file():
+        return lines + sheet.lack(name, f"{SPLIT_CONFIG.as_posix()} is missing")
+    if not folder.is_dir():
+        return lines + sheet.lack(name, f"make crossings has not run its VDDC corners ({sheet.shown(folder)} is missing)")
+    try:
+        corners = {corner["name"]: corner for corner in tomllib.loads(config.read_text()).get("corner", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{config}: {error}") from None
+    cells = []
+    for corner, found in corners.items():
+        log = folder / corner / "command.log"
+        if not log.is_file():
+            return lines + sheet.lack(name, f"{sheet.shown(folder)} holds no {corner}/command.log")
+        figures, _ = read_figures(log)
+        lacking = [figure for figure in SPLIT_FIGURES if figure not in figures]
+        if lacking:
+            raise DatasheetError(f"{log} lacks {', '.join(lacking)}")
+        vddc = found.get("params", {}).get("vddc")
+        if vddc is None:
+            raise DatasheetError(f"{config}: corner {corner} gives VDDC no level of its own")
+        cells.append([corner, number(found["vdd"]), number(vddc), number(found["temp"]),
+                      *(number(figures[figure][-1]) for figure in SPLIT_FIGURES)])
+    lines += paragraph("VDDC, the supply of the clock drive, is a pin of its own. The clock pins swing to VDDC, and the "
+                       "quad gates' high level follows it, while the gm pair's common mode follows VDD. The conversion "
+                       "testbench was run at ss with VDD and VDDC at opposite ends of the supply range, where the running "
+                       f"headroom of the gm pair is tightest. The figures are read from {sheet.shown(folder)}, written by "
+                       "make crossings on the extracted core, which is not part of the signoff runs of section 3.2. "
+                       "VDDC may sit anywhere in the supply range while the running headroom below stays above zero.")
+    lines += table(["Corner", "VDD (V)", "VDDC (V)", "Temperature (C)", "Gain (dB)", "Running headroom (mV)"], cells)
     return lines
 
 
@@ -1303,8 +1405,8 @@ def matching(sheet, channel, rows):
 
 
 def duty_table(sheet):
-    lines = title("5.3 Chopping attenuation against the chopper duty error", "-")
-    name = "table of the chopping attenuation against the chopper duty error"
+    lines = title("5.3 Chopping attenuation against the pins' duty error", "-")
+    name = "table of the chopping attenuation against the pins' duty error"
     folder = sheet.duty / DUTY_FOLDER
     if not sheet.duty.is_dir():
         return lines + sheet.lack(name, f"make duty has not run ({sheet.shown(sheet.duty)} is missing)")
@@ -1319,14 +1421,16 @@ def duty_table(sheet):
                    "cells.spice, so their netlist is not recorded.")
     lines += paragraph(
         "The model's chopping attenuation at 100 Hz and the uncommuted share are listed below against the duty error "
-        "of the chopper pins, with the chopper from the pins (CHSEL low) and from the LO divider (CHSEL high). In "
-        f"divider mode the chopper pins are not used, and the LO pins keep their own defects. {netlist} The figures "
-        f"are read from {sheet.shown(folder)}/command.log, written by make duty, which is not part of the signoff runs "
-        "of section 3.2.")
+        "of the pins, a positive error holding the P pin high for longer. With the chopper from the pins (CHSEL low) "
+        "the error is the chopper pins'. With the chopper from the LO divider (CHSEL high) the chopper pins are not "
+        "used, and the error is the LO pins', which clock the divider. The last column is the LO's commutation duty at "
+        f"the quad gates at that error of the LO pins, LIN 10 ps late. {netlist} The figures are read from "
+        f"{sheet.shown(folder)}/command.log, written by make duty, which is not part of the signoff runs of section 3.2.")
     lines += table(["Duty error (%)", "Pins, attenuation (dB)", "Pins, uncommuted share",
-                    "Divider, attenuation (dB)", "Divider, uncommuted share"],
+                    "Divider, attenuation (dB)", "Divider, uncommuted share", "LO commutation duty (%)"],
                    [[number(label / 10), number(found[("pin", "attenuation_db")]), number(found[("pin", "eps")]),
-                     number(found[("divider", "attenuation_db")]), number(found[("divider", "eps")])]
+                     number(found[("divider", "attenuation_db")]), number(found[("divider", "eps")]),
+                     number(found[("lo", "duty_pct")])]
                     for label, found in rows.items()])
     return lines
 

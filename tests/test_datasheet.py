@@ -194,16 +194,24 @@ def test_spice_numbers():
 
 def test_duty_table_is_read():
     rows, notes = datasheet.read_duty_table(CASES / "duty.log")
-    assert list(rows) == [0, 5, 10, 20, 50]
+    assert list(rows) == [-50, -10, 0, 5, 10, 20, 50]
     assert rows[5] == {("pin", "eps"): 2.9e-06, ("pin", "attenuation_db"): 40.31,
-                       ("divider", "eps"): 1.31e-06, ("divider", "attenuation_db"): 41.195}
+                       ("divider", "eps"): 1.31e-06, ("divider", "attenuation_db"): 41.195, ("lo", "duty_pct"): 50.46}
     assert rows[50][("pin", "attenuation_db")] == 30.115
-    assert notes[0].startswith("duty_*: the chopper pins' duty error")
+    assert rows[-50][("pin", "attenuation_db")] == 30.24 and rows[-50][("lo", "duty_pct")] == 45.02
+    assert notes[0].startswith("duty_pin_*: the chopper pins' duty error")
 
 
-@pytest.mark.parametrize("name, words", [("duty_incomplete.log", "lacks duty_divider_20_attenuation_db"),
-                                          ("duty_twice.log", "duty_pin_5_eps is printed 2 times"),
-                                          ("duty_garbled.log", "duty_pin_10_attenuation_db has no number"),
+def test_a_duty_table_without_the_lo_duty_fails(tmp_path):
+    text = (CASES / "duty.log").read_text().replace("lo_duty_m10_pct = 48.970\n", "")
+    (tmp_path / "duty.log").write_text(text)
+    with pytest.raises(DatasheetError, match="lacks lo_duty_m10_pct"):
+        datasheet.read_duty_table(tmp_path / "duty.log")
+
+
+@pytest.mark.parametrize("name, words", [("duty_incomplete.log", "lacks duty_divider_p20_attenuation_db"),
+                                          ("duty_twice.log", "duty_pin_p5_eps is printed 2 times"),
+                                          ("duty_garbled.log", "duty_pin_p10_attenuation_db has no number"),
                                           ("command.log", "no duty_MODE_ERROR_FIGURE line"),
                                           ("absent.log", "missing")])
 def test_bad_duty_table_fails(name, words):
@@ -341,8 +349,8 @@ def test_clock_and_conversion_tables_of_the_case(project, tmp_path):
     text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
     clocks = text[text.index("4.3 Clock inputs"):text.index("4.4 Chopper from the LO divider")]
     assert "runs/northchop/spec/drive" in clocks and "runs/northchop/spec/conversion" in clocks
-    assert "ss_cold,0.9032,13.61,50.93,47.55" in clocks
-    assert "ss_cold,0.0991,48.81,50.51,50.01" in clocks
+    assert "ss_cold,0.9032,13.61,52.83,48.83,0.731,0.731,47.55" in clocks
+    assert "ss_cold,0.0991,48.81,50.51,0.512,0.532,50.01,0.0021" in clocks
     assert "tt,24.11,23.87,18.6,18.51,3.207" in clocks
     assert "tt,0.8123,21.71" in clocks
     assert "tt,23.1,23.41,0.3146,3.741,0.8123" in text
@@ -377,6 +385,31 @@ def test_clock_source_table_follows_ngrun(project, tmp_path, monkeypatch):
     assert 'LO,"LIP, LIN",60,3,-5,50 chopper,"CIP, CIN",90,0.5,20,100 and 120' in text
 
 
+def test_duty_sense_table_follows_ngrun(project, tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(NGRUN.parent))
+    import ngrun
+    (project / "benches").mkdir()
+    shutil.copyfile(NGRUN, project / "benches" / "ngrun.py")
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    number = datasheet.number
+    for corner, sense in ngrun.DUTY_SENSE.items():
+        high = (number(50 + sense["lo"] * ngrun.LO_DUTY * 100), number(50 + sense["chop"] * ngrun.CHOP_DUTY * 100))
+        assert f"{corner},{high[0]},{high[1]}" in text
+
+
+@pytest.mark.parametrize("new, words", [
+    ('DUTY_SENSE = {"tt": {"lo": 2, "chop": -1}}', "an lo and a chop sense of"),
+    ('DUTY_SENSE = {"tt": {"lo": 1}}', "an lo and a chop sense of"),
+    ("DUTY_SENSE = dict(tt=1)", "not a plain table"),
+    ("SENSES = {}", "sets no DUTY_SENSE"),
+])
+def test_garbled_duty_sense_fails(tmp_path, new, words):
+    text = re.sub(r"(?ms)^DUTY_SENSE = \{.*?^\}", new, NGRUN.read_text())
+    (tmp_path / "ngrun.py").write_text(text)
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_duty_sense(tmp_path / "ngrun.py")
+
+
 def test_missing_clock_inputs_are_written_down(project, tmp_path):
     shutil.rmtree(project / "runs" / "northchop" / "spec" / "drive")
     text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
@@ -391,26 +424,27 @@ def test_duty_table_of_make_duty(project, tmp_path):
     (project / DUTY_LOG).parent.mkdir(parents=True)
     shutil.copyfile(CASES / "duty.log", project / DUTY_LOG)
     text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
-    duty = text[text.index("5.3 Chopping attenuation against the chopper duty error"):text.index("6 Offset and calibration")]
+    duty = text[text.index("5.3 Chopping attenuation against the pins' duty error"):text.index("6 Offset and calibration")]
     assert "build/duty/spec/chop_duty/tt/command.log, written by make duty" in duty
     assert "the run folder holds no cells.spice, so their netlist is not recorded" in duty
     assert "Duty error (%),\"Pins, attenuation (dB)\",\"Pins, uncommuted share\",\"Divider, attenuation (dB)\"" in duty
-    for row in ("0,41.25,1.2e-06,41.2,1.3e-06", "0.5,40.31,2.9e-06,41.2,1.31e-06", "2,36.87,1.83e-05,41.19,1.34e-06",
-                "5,30.11,0.000104,41.18,1.41e-06"):
+    for row in ("-5,30.24,0.000101,41.19,1.42e-06,45.02", "0,41.25,1.2e-06,41.2,1.3e-06,49.96",
+                "0.5,40.31,2.9e-06,41.2,1.31e-06,50.46", "2,36.87,1.83e-05,41.19,1.34e-06,51.94",
+                "5,30.11,0.000104,41.18,1.41e-06,54.91"):
         assert row in duty
 
 
 def test_garbled_duty_table_writes_nothing(project, tmp_path):
     (project / DUTY_LOG).parent.mkdir(parents=True)
     shutil.copyfile(CASES / "duty_incomplete.log", project / DUTY_LOG)
-    with pytest.raises(DatasheetError, match="lacks duty_divider_20_attenuation_db"):
+    with pytest.raises(DatasheetError, match="lacks duty_divider_p20_attenuation_db"):
         datasheet.write(project, project / "runs", tmp_path / "doc")
     assert not (tmp_path / "doc" / "datasheet.rst").exists()
 
 
 def test_missing_duty_table_is_written_down(project, tmp_path):
     text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
-    said = ("The table of the chopping attenuation against the chopper duty error is missing from this datasheet "
+    said = ("The table of the chopping attenuation against the pins' duty error is missing from this datasheet "
             "because make duty has not run (build/duty is missing).")
     assert said in text
     assert said.replace(" from this datasheet", "") in text[text.index("9.5 What this datasheet lacks"):]
@@ -503,3 +537,42 @@ def test_checkout_is_named():
     commit, changed = datasheet.checkout(datasheet.ROOT, ["doc/datasheet.rst", "doc/plots"])
     assert len(commit) >= 7 and all(character in "0123456789abcdef" for character in commit)
     assert not any(path.startswith("doc/plots") for path in changed)
+
+
+# ==============================================================================
+# VDDC apart from VDD
+# ==============================================================================
+
+SPLIT_LOG = "note: a conversion run\ngain_db = {gain}\nrun_headroom_mv = {headroom}\ncpu_s = 500.0\n"
+
+
+def split_project(project, logs):
+    (project / "benches").mkdir(exist_ok=True)
+    shutil.copyfile(datasheet.ROOT / "benches" / "vddc_split.toml", project / "benches" / "vddc_split.toml")
+    folder = project / "build" / "crossings" / "vddc_split" / "spec" / "conversion"
+    for corner, text in logs.items():
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text(text)
+
+
+def test_vddc_split_table(project, tmp_path):
+    split_project(project, {"ss_cold_vddc_low": SPLIT_LOG.format(gain=24.61, headroom=12.5),
+                            "ss_cold_vddc_high": SPLIT_LOG.format(gain=24.02, headroom=41.25)})
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    split = text[text.index("4.5 Clock drive supply apart from VDD"):text.index("5 Dynamic matching and noise")]
+    assert "ss_cold_vddc_low,1.26,1.14,-20,24.61,12.5" in split
+    assert "ss_cold_vddc_high,1.14,1.26,-20,24.02,41.25" in split
+
+
+def test_missing_vddc_split_is_written_down(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert "The table of the clock drive supply apart from VDD is missing from this datasheet because" in text
+    split_project(project, {"ss_cold_vddc_low": SPLIT_LOG.format(gain=24.61, headroom=12.5)})
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert "holds no ss_cold_vddc_high/command.log" in text
+
+
+def test_a_vddc_split_log_without_headroom_fails(project, tmp_path):
+    split_project(project, {"ss_cold_vddc_low": "gain_db = 24.6\n", "ss_cold_vddc_high": SPLIT_LOG.format(gain=24, headroom=4)})
+    with pytest.raises(DatasheetError, match="lacks run_headroom_mv"):
+        datasheet.write(project, project / "runs", tmp_path / "doc")

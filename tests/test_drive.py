@@ -198,6 +198,100 @@ def test_a_late_fall_lengthens_the_duty():
     assert drive.duty(times, a, b, VDD, PERIOD) == pytest.approx(0.56, abs=1e-6)
 
 
+def test_own_duty_error_beyond_the_pins():
+    # a cell 0.3 points low: 51.7 % and 47.7 % against a 2 % pin error
+    assert drive.own_duty_error([51.7, 47.7], 0.02) == pytest.approx(0.3, abs=1e-9)
+    assert drive.own_duty_error([47.7, 51.7], 0.02) == pytest.approx(0.3, abs=1e-9)
+    assert drive.own_duty_error([50.4, 49.9], 0.0) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_a_cell_that_shrinks_the_pin_error_reads_negative():
+    assert drive.own_duty_error([51.5, 48.5], 0.02) == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_duty_residual_of_both_senses():
+    assert drive.duty_residual(51.7, 47.7) == pytest.approx(-0.3, abs=1e-9)
+    assert drive.duty_residual(47.7, 51.7) == pytest.approx(-0.3, abs=1e-9)
+    assert drive.duty_residual(52.6, 48.2) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("duties", [[], [0.0, 50.0], [50.0, 100.0], [float("nan")]])
+def test_no_duty_or_a_duty_out_of_range_fails(duties):
+    with pytest.raises(MeasureError):
+        drive.own_duty_error(duties, 0.02)
+
+
+def test_sense_agrees_with_the_sign_of_the_residual():
+    assert drive.sense_agrees(0.3, 1) == 1 and drive.sense_agrees(-0.3, -1) == 1
+    assert drive.sense_agrees(0.3, -1) == 0 and drive.sense_agrees(-0.3, 1) == 0
+    with pytest.raises(MeasureError):
+        drive.sense_agrees(0.3, 0)
+
+
+def lo_run(duty, delay, crossing=0.95, overlap=40.0):
+    return {"duty": duty, "delay": delay, "crossing": crossing, "overlap": overlap}
+
+
+def test_lo_figures_over_both_senses_and_skews():
+    runs = {(+1, +1): {"i": lo_run(51.6, 190.0, 0.93)}, (-1, +1): {"i": lo_run(47.8, 191.0, 0.91, 45.0)},
+            (+1, -1): {"i": lo_run(51.8, 189.0)}, (-1, -1): {"i": lo_run(47.6, 192.0, 0.92)}}
+    figures = drive.lo_figures(runs)
+    # the senses' duties are those with LIN late, (+1, +1) and (-1, +1)
+    assert figures["lo_duty_plus_pct"] == pytest.approx(51.6) and figures["lo_duty_minus_pct"] == pytest.approx(47.8)
+    assert figures["lo_duty_residual_pct"] == pytest.approx(-0.3)
+    assert figures["lo_duty_own_error_pct"] == pytest.approx(0.4)
+    assert figures["lo_crossing_vdd"] == pytest.approx(0.91) and figures["lo_overlap_ps"] == pytest.approx(45.0)
+    assert figures["lo_delay_ps"] == pytest.approx(190.5)
+    assert "lo_iq_phase_deg" not in figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_iq_phase_from_two_cells_either_way(order):
+    i_delay, q_delay = (190.0, 192.0)[::order]
+    runs = {(+1, +1): {"i": lo_run(52.0, i_delay), "q": lo_run(52.1, q_delay, 0.90)}}
+    figures = drive.lo_figures(runs)
+    assert figures["lo_iq_delay_ps"] == pytest.approx(2.0)
+    assert figures["lo_iq_phase_deg"] == pytest.approx(2e-12 * 1.96e9 * 360)
+    assert figures["lo_crossing_vdd"] == pytest.approx(0.90)
+    assert figures["lo_duty_own_error_pct"] == pytest.approx(0.1)
+    assert "lo_duty_residual_pct" not in figures
+
+
+def chop_run(duty, crossing=0.15, overlap=80e-12):
+    return {"duty": duty / 100, "crossing": crossing, "overlap": overlap}
+
+
+def test_chop_figures_with_a_fifty_percent_pin():
+    runs = {(0, +1): chop_run(49.8), (0, -1): chop_run(49.6, 0.18), (+1, +1): chop_run(50.8, 0.16, 90e-12), (-1, +1): chop_run(48.6)}
+    figures = drive.chop_figures(runs)
+    assert figures["chop_duty_pct"] == pytest.approx(49.7)
+    assert figures["chop_duty_residual_pct"] == pytest.approx(-0.3)
+    assert figures["chop_duty_own_error_pct"] == pytest.approx(0.4)
+    assert figures["chop_crossing_vdd"] == pytest.approx(0.18) and figures["chop_overlap_ps"] == pytest.approx(90.0)
+
+
+def test_chop_figures_without_a_sense_fail():
+    with pytest.raises(MeasureError):
+        drive.chop_figures({(0, +1): chop_run(49.8), (+1, +1): chop_run(50.8)})
+
+
+def test_period_of_the_known_pair():
+    times, a, b = complementary_pair()
+    assert drive.period_error(times, a, b, VDD, PERIOD) == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_a_period_one_part_in_1000_off_reads_half_a_picosecond():
+    times, a, b = complementary_pair()
+    assert drive.period_error(times, a, b, VDD, PERIOD * 1.001) == pytest.approx(0.5 * PS, abs=1e-3 * PS)
+    assert drive.period_error(times, a, b, VDD, PERIOD * 0.999) == pytest.approx(0.5 * PS, abs=1e-3 * PS)
+
+
+def test_a_period_needs_two_rising_crossings():
+    times, a, b = complementary_pair(periods=1)
+    with pytest.raises(MeasureError):
+        drive.period_error(times, a, b, VDD, PERIOD)
+
+
 # ==============================================================================
 # Delay
 # ==============================================================================

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import pytest
@@ -45,7 +46,7 @@ def mid_level_times(words, vdd):
 
 
 def test_lo_pins_carry_duty_error_and_skew():
-    clocks = ngrun.clock_pulses(SupplyOne())
+    clocks = ngrun.clock_pulses(SupplyOne(), lo_duty=0.02)
     lip = mid_level_times(clocks["vlip"], 1.2)
     lin = mid_level_times(clocks["vlin"], 1.2)
     assert lip[0] == pytest.approx(ngrun.EDGE, abs=1e-15)
@@ -62,13 +63,70 @@ def test_chopper_pins_follow_their_own_defects():
     assert cin[0] == pytest.approx(cip[0], abs=1e-15)
 
 
+def test_a_negative_skew_delays_the_other_pin():
+    clocks = ngrun.clock_pulses(SupplyOne(), lo_skew=-10e-12, chop_skew=-10e-12)
+    for plus, minus in (("vlip", "vlin"), ("vcip", "vcin")):
+        first = mid_level_times(clocks[plus], 1.2)[0]
+        second = mid_level_times(clocks[minus], 1.2)[0]
+        assert first - second == pytest.approx(10e-12, abs=1e-16)
+
+
 def test_a_duty_error_that_does_not_fit_is_refused():
     with pytest.raises(MeasureError):
         ngrun.clock_pulses(SupplyOne(), lo_duty=0.45)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_the_default_duty_takes_the_corner_sense(corner):
+    supply = SupplyOne()
+    supply.corner = corner
+    clocks = ngrun.clock_pulses(supply)
+    lip = mid_level_times(clocks["vlip"], 1.2)
+    cip = mid_level_times(clocks["vcip"], 1.2)
+    assert lip[1] / lip[2] == pytest.approx(0.5 + ngrun.DUTY_SENSE[corner]["lo"] * ngrun.LO_DUTY, abs=1e-6)
+    assert cip[1] / cip[2] == pytest.approx(0.5 + ngrun.DUTY_SENSE[corner]["chop"] * ngrun.CHOP_DUTY, abs=1e-6)
+
+
+def test_a_corner_without_a_sense_is_refused():
+    supply = SupplyOne()
+    supply.corner = "nokit_corner"
+    with pytest.raises(MeasureError):
+        ngrun.clock_pulses(supply)
+    supply.corner = None
+    with pytest.raises(MeasureError):
+        ngrun.duty_error(supply, "chop")
+
+
+def test_every_signed_off_corner_has_a_sense():
+    corners = []
+    for path in ("signoff/northchop.limits.toml", "benches/crossings.toml", "benches/vddc_split.toml"):
+        corners += re.findall(r'(?ms)^\[\[corner\]\]\s*\nname\s*=\s*"([^"]+)"', (ROOT / path).read_text())
+    assert len(corners) == 18
+    assert sorted(corners) == sorted(ngrun.DUTY_SENSE)
+    for sense in ngrun.DUTY_SENSE.values():
+        assert sorted(sense) == ["chop", "lo"] and set(sense.values()) <= {-1, 1}
+
+
+def test_the_start_up_deck_takes_the_chopper_sense():
+    """startup.sp picks its chopper sense by the corner's supply, which must match the table."""
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    found = re.search(r"(?m)^\.param chopsense = \{vdd < 1\.17 \? (\S+) : \(vdd > 1\.23 \? (\S+) : (\S+)\)\}$", deck)
+    assert found, "startup.sp has no chopsense line of the expected form"
+    low, high, middle = (int(word) for word in found.groups())
+    assert (low, middle, high) == tuple(ngrun.DUTY_SENSE[corner]["chop"] for corner in ("ss_cold", "tt", "ff_hot"))
+
+
+def test_a_split_clock_supply_has_its_own_source():
+    supply = SupplyOne()
+    supply.corner, supply.vddc = "tt", 1.14
+    text = ngrun.stimulus(supply, rf=0)
+    assert "Vddr  VDDR  0     1.14" in text and "Vddc  VDDR  VDDC  0" in text
+    assert "pulse(0 1.14" in text and "Vdd   VDD   0     1.2" in text
+
+
 class SupplyOne:
     vdd = 1.2
+    corner = "tt"
 
 
 def rf_value(lines, time):

@@ -9,12 +9,16 @@ moves their 1/f noise and mismatch to the chopper frequency. A 6-bit R-2R trim
 beside the load nulls the output offset, and a StrongARM comparator with an
 input swap senses its sign for a successive-approximation calibration.
 
-The IP drives its own quads. lo_drive takes both LO phases from the LIP edge
-and overlaps them high through a cross-coupled NOR stage, so that the gm pair
-keeps its headroom through every LO crossing. chop_drive overlaps the chopper
-phases low for the PMOS switches, and takes the chopper from its CIP pin
-(CHSEL low) or from a divide-by-16 of the LO (CHSEL high), whose duty does not
-depend on the pins.
+The IP drives its own quads. lo_drive receives LIP and LIN in two matched
+inverters locked complementary by cross-coupled devices, so that both LO
+phases follow the pins' crossing, and overlaps them high through a
+cross-coupled NOR stage, so that the gm pair keeps its headroom through every
+LO crossing. chop_drive receives CIP and CIN through two identical select
+gates and overlaps the chopper phases low for the PMOS switches in a
+cross-coupled NAND stage. It takes the chopper from its pins (CHSEL low) or
+from a divide-by-16 of the LO (CHSEL high), whose duty does not depend on the
+pins. In pin mode every divider node is held at VDD and the divider's clock is
+gated off.
 
 ```
  LIP/LIN 1960 MHz --> [ lo_drive ] --LOP/LON--+      +--CHP/CHN-- [ chop_drive ] <-- CIP/CIN, CHSEL
@@ -33,13 +37,14 @@ IBIAS --> [ bias ] --> every block
 ```
 
 The pins of the channel are listed below. The clock drive has its own supply
-pin, VDDC, at the level of VDD, and its current is part of the supply current.
+pin, VDDC, and its current is part of the supply current. The clock pins
+swing to VDDC.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | RFP, RFN | in | AC coupled | RF input, 1930 to 1990 MHz, from a 100 ohm differential source |
-| LIP, LIN | in | 0 to VDD | LO, 1960 MHz; the phases are taken from the LIP edge, LIN carries a matched load |
-| CIP, CIN | in | 0 to VDD | chopper clock, 122.5 MHz, synchronous with the LO; CIN carries a matched load |
+| LIP, LIN | in | 0 to VDDC | LO, 1960 MHz, complementary; the phases follow their crossing |
+| CIP, CIN | in | 0 to VDDC | chopper clock, 122.5 MHz, synchronous with the LO, complementary; used with CHSEL low |
 | CHSEL | in | CMOS | chopper from CIP (low) or from LO/16 (high) |
 | IBIAS | in | 20 uA | reference current into the pin |
 | T0 to T5 | in | CMOS | trim code, 32 at reset |
@@ -346,7 +351,8 @@ make spectrum            # 1 MHz baseband tone through the model, build/spectrum
 make datasheet           # doc/datasheet.rst and doc/plots from build/signoff
 make test                # unit tests, headroom, signoff run of the three configurations, pending list
 make crossings           # block benches and the conversion bench at the crossed corners, outside CI
-make duty                # chop attenuation against the chopper pins' duty error, both modes, at tt
+make duty                # chop attenuation against the pins' duty error, -5 to +5 %, both modes, at tt
+make drive-modes         # chopper after a supply ramp and after CHSEL falls at each divider state, tt and ss_cold
 ```
 
 `make pex` writes the merged netlists to build/merged/ota.spice and
