@@ -61,8 +61,8 @@ CHOP_PINS = ("cip", "cin", "chsel")
 # Waveform arithmetic
 # ==============================================================================
 
-def whole_periods(times, a, b, vdd, period):
-    """Number of whole periods that the checked record spans."""
+def check_record(times, a, b):
+    """A record of two signals must be long enough, of equal lengths, finite and in time order."""
     if len(times) < 3:
         raise MeasureError(f"a record of {len(times)} points is too short")
     if len(a) != len(times) or len(b) != len(times):
@@ -70,10 +70,15 @@ def whole_periods(times, a, b, vdd, period):
     for name, values in (("time", times), ("first signal", a), ("second signal", b)):
         for value in values:
             measure.finite(value, name)
-    if measure.finite(vdd, "VDD") <= 0 or measure.finite(period, "period") <= 0:
-        raise MeasureError("VDD and the period must be positive")
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("times must not fall")
+
+
+def whole_periods(times, a, b, vdd, period):
+    """Number of whole periods that the checked record spans."""
+    check_record(times, a, b)
+    if measure.finite(vdd, "VDD") <= 0 or measure.finite(period, "period") <= 0:
+        raise MeasureError("VDD and the period must be positive")
     count = (times[-1] - times[0]) / period
     whole = round(count)
     if whole < 1 or abs(count - whole) > PERIOD_TOLERANCE:

@@ -48,15 +48,7 @@ WORST_STATE = 6
 
 def edges(times, a, b, start, stop):
     """[(time, a rising)] of every crossing of a and b from start to stop."""
-    if len(times) < 3:
-        raise MeasureError(f"a record of {len(times)} points is too short")
-    if len(a) != len(times) or len(b) != len(times):
-        raise MeasureError(f"{len(a)} and {len(b)} values against {len(times)} times")
-    for name, values in (("time", times), ("first signal", a), ("second signal", b)):
-        for value in values:
-            measure.finite(value, name)
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("times must not fall")
+    drive.check_record(times, a, b)
     picked, (a, b) = drive.window(times, [a, b], start, stop)
     found = []
     for index in range(1, len(picked)):

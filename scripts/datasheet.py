@@ -376,12 +376,7 @@ def read_clock_source(path):
     The file is parsed, not imported, so that a datasheet of another root
     reads that root's bench.
     """
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    try:
-        tree = ast.parse(path.read_text())
-    except (SyntaxError, ValueError) as error:
-        raise DatasheetError(f"{path} does not parse: {error}") from None
+    tree = parse_bench(path)
     wanted = {f"{prefix}_{part}" for prefix, _ in CLOCKS.values() for part in ("EDGE", "DUTY", "SKEW")}
     constants = {}
     for node in tree.body:
@@ -425,15 +420,19 @@ def duty_label(tenths):
     return f"{'m' if tenths < 0 else 'p'}{abs(tenths)}"
 
 
-def read_duty_sense(path):
-    """{corner: {"lo": +1 or -1, "chop": +1 or -1}}, the sense of the pins' duty errors in benches/ngrun.py."""
+def parse_bench(path):
+    """The syntax tree of a Python bench, read as text so that a datasheet of another root reads that root's bench."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     try:
-        tree = ast.parse(path.read_text())
+        return ast.parse(path.read_text())
     except (SyntaxError, ValueError) as error:
         raise DatasheetError(f"{path} does not parse: {error}") from None
-    for node in tree.body:
+
+
+def read_duty_sense(path):
+    """{corner: {"lo": +1 or -1, "chop": +1 or -1}}, the sense of the pins' duty errors in benches/ngrun.py."""
+    for node in parse_bench(path).body:
         if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name) \
                 and node.targets[0].id == "DUTY_SENSE":
             try:
