@@ -326,7 +326,9 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
        ``drive`` runs both senses of both pins at every corner;
        ``test_the_default_duty_takes_the_corner_sense``,
        ``test_every_signed_off_corner_has_a_sense``,
-       ``test_the_start_up_deck_takes_the_chopper_sense``; ``make duty``.
+       ``test_the_start_up_deck_takes_the_chopper_sense``; ``make duty``. In
+       the fresh-clone CI run of 5d06eae the chop row read 31.6 to 31.8 dB at
+       every corner with the chopper pins' error adding to chop_drive's own.
    * - F2
      - lo_drive made one phase through one inverter and a MIM load and the
        other through two, and LIN drove nothing, so its commutation duty sat
@@ -338,7 +340,10 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
      - Project rows ``lo_duty_own_error`` (every corner, at most 0.5%) and
        ``lo_duty_own_error_samples`` (ss_cold, five samples); ``conversion``
        prints ``lo_duty_pct`` and ``noise_pair_flicker_leak_nv``;
-       ``test_lo_figures_over_both_senses_and_skews``.
+       ``test_lo_figures_over_both_senses_and_skews``. CI run of 5d06eae:
+       0.18 to 0.28% on nominal devices; over the samples at ss_cold 0.28 to
+       0.59%, so the sampled row is open in signoff/pending after two
+       recorded attempts.
    * - F3
      - In pin mode the divider's nodes had no static level; D4 ended at 0.74
        to 1.37 V depending on the ramp and on the divider's state when CHSEL
@@ -347,8 +352,9 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
      - Every divider node is held by a full-swing device while CHSEL is low,
        and the select gate cuts the divider off in pin mode.
      - ``make drive-modes`` (supply ramp and CHSEL falling at each of the 16
-       divider states, tt and ss_cold); project rows of ``drive_modes`` in CI
-       at ss_cold (one ramp and the worst mode change).
+       divider states, tt and ss_cold); project rows of ``drive_modes_ci`` at
+       ss_cold (one ramp and the mode change at divider state 6): 49 edges and
+       the steady duty within 0.001% in the CI run of 5d06eae.
    * - F4
      - The divider ran on nominal devices only, was checked by counting
        crossings, and carried no wire loads.
@@ -357,7 +363,8 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
        over the mismatch samples at ss_cold and ff_hot, with wire loads on
        the divider nodes and LOC.
      - Project rows ``divider_period`` and ``divider_period_samples``
-       (``drive.divider_period_error_ps``, at most 1 ps);
+       (``drive.divider_period_error_ps``, at most 1 ps, 0.0015 ps at most in
+       the CI run of 5d06eae);
        ``test_a_period_one_part_in_1000_off_reads_half_a_picosecond``.
    * - F5
      - Divider mode drew 6.92 mA at tt, and the supply row was judged in pin
@@ -365,7 +372,7 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
      - minor
      - Supply current in divider mode is a project row.
      - Project row ``supply_current_divider`` (``conversion.idd_divider_ma``
-       at tt, at most 7 mA).
+       at tt, at most 7 mA): 6.80 mA in the CI run of 5d06eae.
    * - F6
      - The offset bench's 15-minute time-out failed three samples on a
        loaded machine; the machine's speed varies by up to 60%.
@@ -373,7 +380,10 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
      - Every bench's time-out is at least four times its slowest clean run,
        extension windows included. Start-up stops at the first checkpoint at
        which the chopper-period means have settled.
-     - The fresh-clone CI run and the README's CPU table.
+     - The fresh-clone CI run of 5d06eae, beside one of 55cb9ff on the same
+       loaded machine: the old time-outs stopped all six start-up runs and
+       one offset sample of 55cb9ff, and none of 5d06eae's. The README's CPU
+       table gives each bench's slowest run.
    * - F7
      - VDDC was only ever equal to VDD; with VDD at 1.26 V and VDDC at 1.14 V
        at ss, -20 C the running headroom fell to 1.4 mV.
@@ -391,7 +401,9 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
        every mismatch sample and prints the phase their delays set. The
        timing devices of the second cut are sized with it in view.
      - Printed rows ``lo_delay_samples`` and ``lo_iq_phase`` (every corner,
-       five samples); ``test_the_iq_phase_from_two_cells_either_way``.
+       five samples); ``test_the_iq_phase_from_two_cells_either_way``. CI run
+       of 5d06eae: delay spread 2.3 to 3.5 ps, two cells 0.2 to 3.5 degrees
+       apart; the Q channel needs a delay trim (README section 1.1).
    * - G5
      - With the pins' 2% duty error the commutation duty is 52.5 or 47.5%
        even with a perfect cell, and phases from each pin separately would

@@ -1324,7 +1324,10 @@ def vddc_split(sheet):
                        "testbench was run at ss with VDD and VDDC at opposite ends of the supply range, where the running "
                        f"headroom of the gm pair is tightest. The figures are read from {sheet.shown(folder)}, written by "
                        "make crossings on the extracted core, which is not part of the signoff runs of section 3.2. "
-                       "VDDC may sit anywhere in the supply range while the running headroom below stays above zero.")
+                       + ("The running headroom stays above zero in both, so VDDC may sit anywhere in the supply range "
+                          "whatever VDD is." if all(float(row[-1]) > 0 for row in cells) else
+                          "The running headroom falls below zero in at least one of them, so VDDC must stay closer to "
+                          "VDD than these corners set it."))
     lines += table(["Corner", "VDD (V)", "VDDC (V)", "Temperature (C)", "Gain (dB)", "Running headroom (mV)"], cells)
     return lines
 

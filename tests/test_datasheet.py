@@ -562,6 +562,15 @@ def test_vddc_split_table(project, tmp_path):
     split = text[text.index("4.5 Clock drive supply apart from VDD"):text.index("5 Dynamic matching and noise")]
     assert "ss_cold_vddc_low,1.26,1.14,-20,24.61,12.5" in split
     assert "ss_cold_vddc_high,1.14,1.26,-20,24.02,41.25" in split
+    assert "so VDDC may sit anywhere in the supply range" in split
+
+
+def test_a_negative_vddc_headroom_is_said(project, tmp_path):
+    split_project(project, {"ss_cold_vddc_low": SPLIT_LOG.format(gain=24.61, headroom=-3.5),
+                            "ss_cold_vddc_high": SPLIT_LOG.format(gain=24.02, headroom=41.25)})
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert "so VDDC must stay closer to VDD than these corners set it" in text
+    assert "may sit anywhere" not in text
 
 
 def test_missing_vddc_split_is_written_down(project, tmp_path):

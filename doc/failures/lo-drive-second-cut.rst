@@ -44,3 +44,12 @@ to load them less and the upper NOR PMOS from 32 to 48 um. The gain is now
 95 uA less. A cross-coupled PMOS lock, a keeper on RP and RN, a swapped NOR
 stack and NOR pull-downs returned to the other phase all made the gain or
 the skew term worse.
+
+The samples of the fresh-clone CI run of 5d06eae are other draws, because
+chop_drive's new devices come earlier in the netlist and take other random
+numbers for the same seeds. Their I cells read 0.12 to 0.33% and their Q
+cells 0.15 to 0.59%, so the row over both cells of five samples is still
+missed (signoff/pending). The spread of the residual over those ten cells is
+about 0.2% a sigma, and holding 0.5% over ten draws needs about 0.15%, which
+means longer or wider input devices, at the cost of pin capacitance (0.25 um
+with 42 um PMOS read 135 fF), or a duty trim.

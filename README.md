@@ -63,41 +63,47 @@ comparator inputs straight and swapped, and applies the mean code.
 
 The datasheet, doc/datasheet.rst, is generated from the signoff runs by
 `make datasheet`. The committed one was written from the runs of the
-clean-clone CI run of c32e4d9, copied into build/signoff, and from `make duty`
-run in the working tree at tt on the same circuits.
+clean-clone CI run of 5d06eae, copied into build/signoff, from `make duty`
+run in the working tree at tt on the same circuits, and from the VDDC runs of
+`make crossings` (section 1.7).
 
 ## 1 Results
 
-The figures below come from one clean-clone CI run of commit c32e4d9
+The figures below come from one clean-clone CI run of commit 5d06eae
 (`.ci/run` with an empty HOME), which ran `signoff run` on
-signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. ota and
-chop_load ended SIGNOFF PASS. northchop ended SIGNOFF OPEN, with the three
-rows of the Q channel as its only open items (signoff/pending). The Source
-column says whether a figure was simulated on transistors (the ota and
-chop_load extracted, the other blocks, lo_drive and chop_drive included,
-schematic), computed by the model, or estimated. Every clock figure was taken
-with the bench's clock defects (section 1.1). Offset figures span five
-fixed-seed mismatch samples at each corner, and loop, start-up and chop
-figures both temperature ends of each corner.
+signoff/northchop.toml, signoff/ota.toml and signoff/chop_load.toml. A
+clean-clone run of the previous landing, 55cb9ff, ran beside it on the same
+machine, so that their CPU could be compared (section 1.5), and both ran
+about twice as slowly as alone. ota and chop_load ended SIGNOFF PASS.
+northchop ended SIGNOFF FAIL, because one project row, lo_drive's own duty
+error over the mismatch samples (0.59% against 0.5%), was missed; that row
+is now in `signoff/pending` with the three rows of the Q channel, so the
+same figures end SIGNOFF OPEN. The Source column says whether a figure was
+simulated on transistors (the ota and chop_load extracted, the other blocks,
+lo_drive and chop_drive included, schematic), computed by the model, or
+estimated. Every clock figure was taken with the bench's clock defects, their
+duty errors in the sense that adds to the drive cells' own (section 1.1).
+Offset figures span five fixed-seed mismatch samples at each corner, and
+loop, start-up and chop figures both temperature ends of each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 18 | 23.90 | 24.78 | 22.69 | transistors | met |
-| Conversion gain at typical (dB) | >= 18 | 23.90 |  |  | transistors | met |
-| Supply current at typical, drive cells included (mA) | <= 7 | 6.63 |  |  | transistors | met |
-| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.00 | 4.55 | 5.77 | estimate, load term from the model, OTA term with the running noise gain | met |
-| Model gain against transistors (dB) | <= 1 | 0.291 | 0.182 | 0.290 | model and transistors | met |
-| Chopping attenuation at 100 Hz, pin mode (dB) | >= 10 | 37.47 to 38.83 | 31.69 to 36.86 | 35.50 to 39.57 | model, eps from transistors | met |
-| Chopping attenuation, stretch (dB) | >= 20 (stretch) | 39.42 | 31.69 | 35.50 | model | met, stretch |
+| Conversion gain (dB) | >= 18 | 23.89 | 24.77 | 22.66 | transistors | met |
+| Conversion gain at typical (dB) | >= 18 | 23.89 |  |  | transistors | met |
+| Supply current at typical, drive cells included (mA) | <= 7 | 6.54 |  |  | transistors | met |
+| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.00 | 4.56 | 5.81 | estimate, load term from the model, OTA term with the running noise gain | met |
+| Model gain against transistors (dB) | <= 1 | 0.573 | 0.389 | 0.527 | model and transistors | met |
+| Chopping attenuation at 100 Hz, pin mode (dB) | >= 10 | 31.64 to 31.80 | 31.80 to 31.83 | 31.62 to 31.78 | model, eps from transistors | met |
+| Chopping attenuation, stretch (dB) | >= 20 (stretch) | 31.67 | 31.83 | 31.62 | model | met, stretch |
 | OTA gain in TIA loading (dB) | >= 60 | 76.83 to 81.12 | 77.09 to 81.61 | 76.44 to 80.98 | transistors | met |
 | TIA loop phase margin (deg) | >= 55 | 75.55 to 77.60 | 77.77 to 80.32 | 73.27 to 74.33 | transistors | met |
 | OTA CM loop phase margin (deg) | >= 55 | 60.84 to 62.24 | 62.98 to 64.09 | 57.95 to 59.83 | transistors | met |
 | Load CM loop phase margin (deg) | >= 55 | 62.97 to 68.31 | 58.09 to 65.90 | 68.13 to 71.42 | transistors | met |
 | Start-up settling (us) | <= 5 | 1.27 to 1.64 | 1.81 to 1.88 | 1.16 to 1.29 | transistors | met |
-| Offset after trim, code from the model (mV) | <= 6 | 0.263 to 1.592 | 0.003 to 0.486 | 0.087 to 1.230 | transistors, code from the model | met |
-| Largest trim step (mV) | <= 2 | 1.56 to 1.70 | 1.49 to 1.63 | 1.64 to 1.77 | transistors | met |
-| Trim span margin (mV) | >= 0 | 21.22 to 47.25 | 15.47 to 45.93 | 31.77 to 49.55 | transistors | met |
-| Offset before trim (mV) | printed | -6.19 to 29.51 | -8.46 to 32.77 | -5.06 to 21.28 | transistors | printed |
+| Offset after trim, code from the model (mV) | <= 6 | 0.067 to 1.308 | 0.108 to 0.619 | 0.459 to 0.774 | transistors, code from the model | met |
+| Largest trim step (mV) | <= 2 | 1.55 to 1.70 | 1.47 to 1.63 | 1.63 to 1.76 | transistors | met |
+| Trim span margin (mV) | >= 0 | 40.25 to 48.24 | 35.14 to 46.33 | 44.21 to 50.15 | transistors | met |
+| Offset before trim (mV) | printed | -7.83 to 6.60 | -9.52 to 5.59 | -5.77 to 7.50 | transistors | printed |
 | SAR bench failures, Verilator and Icarus | <= 0 | 0 |  |  | RTL on the model | met |
 | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL | met |
 | Setup slack, slow and fast, 5% derate (ns) | >= 0 | 3.071 |  |  | routed netlist | met |
@@ -106,10 +112,18 @@ figures both temperature ends of each corner.
 | I/Q gain match (dB) | <= 0.2 | not built |  |  | not built | pending |
 | I/Q phase error (deg) | <= 1 | not built |  |  | not built | pending |
 | Q channel gain (dB) | >= 18 | not built |  |  | not built | pending |
-| LO crossing at the quads, over VDD (project) | >= 0.89 |  | 0.922 |  | transistors | met |
-| Running headroom, gm pair, tail, load sources (mV, project) | >= 0 |  | 27.49 |  | transistors | met |
-| Chopping attenuation, divider mode (dB, project) | >= 30 | 35.85 to 38.77 | 34.13 to 34.70 | 38.40 to 39.29 | model, eps from transistors | met |
-| Conversion gain, divider mode (dB, project) | >= 18 | 23.90 |  |  | transistors | met |
+| LO crossing at the quads, over VDD (project) | >= 0.89 |  | 0.923 |  | transistors | met |
+| Running headroom, gm pair, tail, load sources (mV, project) | >= 0 |  | 29.08 |  | transistors | met |
+| Chopping attenuation, divider mode (dB, project) | >= 30 | 38.76 to 39.15 | 38.62 to 39.40 | 39.24 to 39.72 | model, eps from transistors | met |
+| Conversion gain, divider mode (dB, project) | >= 18 | 23.89 |  |  | transistors | met |
+| Supply current, divider mode (mA, project) | <= 7 | 6.80 |  |  | transistors | met |
+| lo_drive's own duty error, nominal devices (%, project) | <= 0.5 | 0.179 | 0.261 | 0.283 | transistors | met |
+| lo_drive's own duty error, five samples, I and Q cells (%, project) | <= 0.5 |  | 0.280 to 0.590 |  | transistors | missed, pending |
+| chop_drive's own duty error, pin mode (%, project) | <= 0.5 | 0.119 | 0.121 | 0.114 | transistors | met |
+| Duty senses of the benches agree with the cells' residuals (project) | >= 1 | 1 | 1 | 1 | transistors | met |
+| Divider period against 16 LO periods (ps, project) | <= 1 | 0.0001 | 0.0007 to 0.0015 | 0.0001 | transistors, samples at ss_cold and ff_hot | met |
+| Chopper edges in 200 ns after a supply ramp and after CHSEL falls (project) | 47 to 51 |  | 49 and 49 |  | transistors | met |
+| Chopper duty there, from its steady value (%, project) | <= 0.5 |  | 0.0009 and 0.0005 |  | transistors | met |
 
 The drawn blocks alone (ota.toml and chop_load.toml, same run) show zero DRC
 errors, an LVS match, and their rows met on the merged extraction at every
@@ -122,7 +136,7 @@ Four planted faults are caught in the same run:
 | Fault | Caught by |
 |---|---|
 | tests/faults/trim_leg_length.patch, one trim leg unit 57 um long | trim_table_step, 5.061 mV (at most 2) at ff_hot |
-| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, 0.79 dB (at least 10) at tt temp=-20, read with OP and ON joined because the load drove the TIA out of range |
+| tests/faults/chopper_drain_on_op.patch, XMW2's drain on OP in schematic and layout, so D1 stays on OP | chop_attenuation, 0.793 dB (at least 10) at ss_cold temp=-20, read with OP and ON joined because the load drove the TIA out of range |
 | tests/faults/sar_cmpq_not_inverted.patch, the swapped pass uses CMPQ without inverting it | sar_bench, 11200 (at most 0) at tt |
 | tests/faults/ota_dummy_drain.patch, input-pair dummies tied to the pair's drain | the OTA's LVS |
 
@@ -130,59 +144,118 @@ The project's own rows hold the comparator's decision sense and its swap, the
 trim step against 2 Rf I_ref / 64, the largest step of the code table at DC on
 nominal devices (trim_table), the final common mode after start-up, and the
 figures of the clock drive in section 1.1. `signoff/pending` holds the three
-rows of the Q channel, which is not built yet, and one crossed-corner
-headroom miss of the OTA's input cascodes at fs, 1.14 V, 85 C (-14.4 mV, make
-crossings, schematic), where the OTA's gain and every loop margin are still
-met.
+rows of the Q channel, which is not built yet, lo_drive's own duty error over
+the mismatch samples (two recorded attempts, section 1.1), and one
+crossed-corner headroom miss of the OTA's input cascodes at fs, 1.14 V, 85 C
+(-14.4 mV, make crossings, schematic), where the OTA's gain and every loop
+margin are still met.
 
 ### 1.1 Clock drive
 
-lo_drive and chop_drive are first-cut schematics in the IP, on their own
-supply pin VDDC. The bench drives their pins as a real clock source would, and
-every figure of this README that depends on a clock was taken with these
-defects, each in the sense that the bench states.
+lo_drive and chop_drive are second-cut schematics in the IP, on their own
+supply pin VDDC. lo_drive receives LIP and LIN in two matched inverters (0.2
+um long, because the kit's length mismatch moved a minimum-length input's
+duty by 0.17% a sigma) whose outputs a cross-coupled NMOS pair locks
+complementary, then overlaps the phases high in a cross-coupled NOR stage and
+drives the quad gates (20 transistors). chop_drive receives CIP and CIN
+through two identical AOI22 select gates, overlaps the phases low in a
+cross-coupled NAND stage, and drives the chopper's PMOS switches (76
+transistors). Its divide-by-16 is four E-TSPC stages behind a clock gate; in
+pin mode the gate holds the divider's clock, the divider's ground sits at VDD
+and twelve small PMOS hold every divider node at VDD.
+
+The bench drives the pins as a real clock source would. Each duty error takes
+the sign of the drive cell's own residual at the corner (benches/ngrun.py,
+DUTY_SENSE), so that the pins' error adds to the cell's own. The drive bench
+prints each residual and the project row duty_sense holds the table to it.
 
 | Pins | Source | Edges (0 to 100%) | Duty error | Skew |
 |---|---|---|---|---|
-| LIP, LIN | 50 ohm a line | 80 ps | LIP high 52% | LIN 10 ps late |
-| CIP, CIN | 100 ohm a line | 100 ps | CIP high 51% | CIN 10 ps late |
+| LIP, LIN | 50 ohm a line | 80 ps | 2%, LIP high 48% at tt, ss_cold and ff_hot | LIN 10 ps late |
+| CIP, CIN | 100 ohm a line | 100 ps | 1%, CIP high 51% at tt, ss_cold and ff_hot | CIN 10 ps late |
 
 The figures of the drive and of the running circuit in the run above are
-listed below. The overlap is the time per crossing that both quad gates sit
-above VDD/2, and its gain cost is an estimate (the commutation's fundamental
-with a dead zone of that width at each crossing). Zin is the running
-differential resistance across OP/ON with the TIA loop open, and the noise
-gain 1 + 2 Rf / Zin scales the OTA's noise term of the estimate.
+listed below. The drive bench runs lo_drive into the mixer quad and chop_drive
+into the chopped load with the pins' duty error in both senses and the skew
+in both signs. A cell's own residual is the mean duty of the two senses less
+50%, and its own error the largest distance of any run's duty from 50% beyond
+the pins' own error. The overlap is the time per crossing that both quad
+gates sit above VDD/2, and its gain cost is an estimate (the commutation's
+fundamental with a dead zone of that width at each crossing). Zin is the
+running differential resistance across OP/ON with the TIA loop open, and the
+noise gain 1 + 2 Rf / Zin scales the OTA's noise term of the estimate.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| LO crossing at the quad gates (VDD) | 0.892 | 0.922 | 0.859 | schematic, drive bench |
-| LO overlap above VDD/2 (ps) | 53.3 | 73.8 | 38.3 | schematic, drive bench |
-| LO commutation duty, pin at 52% (%) | 49.4 | 48.4 | 49.4 | schematic, drive bench |
-| Chopper crossing (VDD) | 0.156 | 0.121 | 0.202 | schematic, drive bench |
-| Chopper duty, pin at 51% (%) | 50.0 | 48.7 | 50.7 | schematic, drive bench |
-| Chopper duty, divider mode (%) | 50.45 | 50.58 | 50.32 | schematic, drive bench |
-| LIP, LIN, CIP, CIN, CHSEL input capacitance (fF) | 80/79/18/17/25 | 79/87/17/19/24 | 82/71/18/16/25 | schematic, drive bench |
-| Drive current, in the supply current (mA) | 2.89 | 2.60 | 3.24 | transistors, conversion |
-| Overlap in the channel (ps) | 53.2 | 74.2 | 38.5 | transistors, conversion |
-| Gain cost of the overlap (dB) | -0.47 | -0.94 | -0.25 | estimate, conversion |
-| Running headroom, gm pair (mV) | 81.8 | 27.5 | 147.6 | transistors, conversion |
-| Running headroom, tail (mV) | 81.0 | 86.1 | 66.6 | transistors, conversion |
-| Running headroom, load sources (mV) | 90.7 | 86.1 | 85.2 | transistors, conversion |
-| Zin across OP/ON, running (ohm) | 2574 | 3504 | 1591 | transistors, conversion |
-| Zin across OP/ON, quads held (ohm) | 6395 | 8021 | 4412 | transistors, conversion |
-| Noise gain of the OTA, running | 2.71 | 2.37 | 3.51 | transistors, conversion |
-| OTA noise term (nV/rtHz) | 1.57 | 1.15 | 2.55 | estimate, conversion |
+| LO crossing at the quad gates, lowest of four runs (VDD) | 0.901 | 0.923 | 0.882 | schematic, drive bench |
+| LO overlap above VDD/2 (ps) | 51.3 | 69.3 | 38.9 | schematic, drive bench |
+| LO commutation duty, LIP high 52% / 48% (%) | 51.84 / 47.82 | 52.07 / 47.90 | 51.73 / 47.72 | schematic, drive bench |
+| lo_drive's own residual / own error (%) | -0.172 / 0.179 | -0.015 / 0.261 | -0.277 / 0.283 | schematic, drive bench |
+| Delay from LIP, nominal / five samples (ps) | 161.2 / 164.2 to 167.1 | 200.8 / 203.0 to 206.5 | 132.7 / 136.4 to 138.7 | schematic, drive bench |
+| Phase between an I and a Q cell, five samples (deg) | 0.20 to 3.27 | 0.18 to 3.52 | 0.19 to 2.96 | schematic, drive bench |
+| Chopper crossing (VDD) | 0.174 | 0.162 | 0.194 | schematic, drive bench |
+| Chopper overlap below VDD/2 (ps) | 51.1 | 64.1 | 42.4 | schematic, drive bench |
+| Chopper duty, 50% pins (%) | 50.00 | 50.00 | 50.00 | schematic, drive bench |
+| chop_drive's own residual / own error (%) | 0.119 / 0.119 | 0.121 / 0.121 | 0.114 / 0.114 | schematic, drive bench |
+| Chopper duty, divider mode, nominal / five samples (%) | 50.03 | 50.03 / 49.79 to 50.15 | 49.98 / 49.80 to 50.14 | schematic, drive bench |
+| LIP, LIN, CIP, CIN, CHSEL input capacitance (fF) | 73.7/73.7/17.3/17.3/6.5 | 72.1/72.1/16.9/16.9/6.4 | 75.2/75.2/17.6/17.6/6.6 | schematic, drive bench |
+| LO commutation duty in the channel (%) | 47.86 | 47.92 | 47.73 | transistors, conversion |
+| Drive current, in the supply current (mA) | 2.80 | 2.55 | 3.13 | transistors, conversion |
+| Supply current, pin mode (mA) | 6.54 | 5.95 | 7.18 | transistors, conversion |
+| Overlap in the channel (ps) | 51.1 | 69.0 | 38.8 | transistors, conversion |
+| Gain cost of the overlap (dB) | -0.44 | -0.81 | -0.25 | estimate, conversion |
+| Running headroom, gm pair (mV) | 88.8 | 29.1 | 155.8 | transistors, conversion |
+| Running headroom, tail (mV) | 81.7 | 86.1 | 67.3 | transistors, conversion |
+| Running headroom, load sources (mV) | 99.2 | 84.8 | 91.0 | transistors, conversion |
+| eps, pin mode, over the temperature ends | 0.0235 to 0.0238 | 0.0231 to 0.0233 | 0.0237 to 0.0240 | model from transistors, chop |
+| eps, divider mode, over the temperature ends | 0.0035 to 0.0037 | 0.0006 to 0.0030 | 0.0022 to 0.0023 | model from transistors, chop |
+| Zin across OP/ON, running / held (ohm) | 2667 / 6395 | 3670 / 8021 | 1595 / 4412 | transistors, conversion |
+| Noise gain of the OTA, running / held | 2.65 / 1.69 | 2.31 / 1.60 | 3.51 / 1.91 | transistors, conversion |
+| OTA noise term (nV/rtHz) | 1.54 | 1.12 | 2.56 | estimate, conversion |
+| Pair flicker leak, from the duty above (nV/rtHz) | 0.88 | 0.80 | 1.01 | estimate, conversion |
 
-In divider mode (CHSEL high) the chopper is LO/16, whose duty does not depend
-on the pins. At tt it gives 23.90 dB of gain at 6.92 mA, of which the drive
-cells take 3.17 mA with the divider toggling, and its chopping attenuation is
-35.85 to 38.77 dB at tt, 34.13 to 34.70 dB at ss_cold and 38.40 to 39.29 dB at
-ff_hot over the temperature ends. The attenuation against the chopper pins'
-duty error in both modes is in the datasheet (make duty, tt). In pin mode
-chop_drive adds a duty error of its own, about -1% at tt, so there the
-attenuation peaks at a 1% pin error (39.4 dB) and falls to 33.0 dB at 0% and
-21.8 dB at 5%; in divider mode it stays at 39.4 dB whatever the pins do.
+lo_drive's own duty error holds within 0.5% on nominal devices at every
+corner, with the pins' skew in both signs. Over the mismatch samples at
+ss_cold its I cells read 0.12 to 0.33% and its Q cells 0.15 to 0.59%, so the
+sampled row is missed and stands in `signoff/pending`. Two attempts are
+recorded in doc/failures/lo-drive-second-cut.rst: the first locked receiver
+read 0.51 to 0.96% over the samples, and the second, with 0.2 um input
+devices, lighter drivers and a wider NOR pull-up, 0.28 to 0.59%. The spread
+is the input devices' mismatch, about 0.2% a sigma. The cell's delay spreads
+by 2.3 to 3.5 ps over the samples, against 5.9 and 8.1 ps for the first cut
+at tt and ss_cold, and two cells on the same pins differ by up to 3.5 degrees
+(at 0.71 degree a picosecond), against the Q channel's 1 degree. The rms
+difference of the two cells' delays over these samples is 2.4 to 3.0 ps, so
+a delay trim in the Q cell would need a range of about +/-9 ps (three
+standard deviations) in steps of at most 0.5 ps (0.35 degree), about six
+bits.
+
+chop_drive's own duty error is 0.11 to 0.12% at every corner, almost all of
+it CIN's 10 ps skew, which starts one output edge. In divider mode the
+chopper period is 16 LO periods within 0.002 ps over the samples at ss_cold
+and ff_hot, with a duty of 49.8 to 50.2%. At tt in divider mode the gain is
+23.89 dB and the supply current 6.80 mA, of which the drive cells take 3.06
+mA, against 7 mA.
+
+With the chopper pins' 1% in the sense that adds to chop_drive's own error,
+eps is 0.023 to 0.024 and the attenuation 31.6 to 31.8 dB at every corner,
+where the first cut read 26.7 to 29.4 dB at tt and 23.8 to 26.1 dB at
+ss_cold in the same sense. The attenuation and eps against the pins' duty
+error from -5 to +5% in both modes, and the LO's commutation duty against
+the LO pins' duty error, are in the datasheet (make duty, tt).
+
+In pin mode the divider's clock is gated and every divider node is held at
+VDD, so the chopper starts cleanly. In the CI run at ss_cold the chopper
+made 49 edges with its steady duty (within 0.001%) in the 200 ns that began
+one chopper period after a 0.3 us ramp of VDDC, and the same after CHSEL fell
+at divider state 6. A mode change switches between two unrelated chopper
+phases, so the period that holds it can carry one stretched pulse or a runt:
+35 ps at state 6 at ss_cold. `make drive-modes` steps CHSEL at each of the 16
+divider states at tt and ss_cold; its results are in section 1.7.
+
+VDDC may sit apart from VDD. At ss, -20 C with VDD at 1.26 V and VDDC at
+1.14 V, and the other way round, `make crossings` runs the conversion bench
+(section 1.7).
 
 ### 1.2 Model
 
@@ -192,15 +265,18 @@ with the chopped spectrum, the trim current from the sample's own code table,
 the TIA's R_f T / (1 + T) with one pole at 1 / (2 pi R_f C_f), and the
 comparator's decision with its offset. Every bench that uses it runs the block
 runs that set its parameters at the corner being judged, and shares no result
-with another bench.
+with another bench. The tt values below come from the CI run of 5d06eae. The
+block run's G_c lies about 0.4 to 0.6 dB below what the channel's own
+transients give, which is the model's gain error in section 1; the cause was
+not traced.
 
 | Parameter | Block run | tt value |
 |---|---|---|
-| G_c | mixer through lo_drive, 20 LO cycles at each of four RF phases, OP/ON held at VCM; the angle of G_c aligns the channel's RF phase 0 with the quads' commutation | 6.902 mS at -112.7 degrees from the pins |
+| G_c | mixer through lo_drive, 20 LO cycles at each of four RF phases, OP/ON held at VCM; the angle of G_c aligns the channel's RF phase 0 with the quads' commutation | 6.676 mS at -93.4 degrees from the pins |
 | R_f, C_f | operating point of the channel and of one Cf unit | 2197 ohm, 18.19 pF |
 | T | TIA loop gain at 10 Hz by double injection, quads held | 66.9 dB |
 | S_w, S_f | .noise of the load alone, chopper held, at 100 Hz to 100 kHz | 17.9 and 1683 pA/rtHz (at 100 Hz) |
-| eps | load through chop_drive into the channel's own TIA, chopper pins with their defects, a DC current at D1 stepped on with both signs | 5.0e-04 |
+| eps | load through chop_drive into the channel's own TIA, chopper pins with their defects, a DC current at D1 stepped on with both signs | 2.4e-02 |
 | code table | 64-code DC sweep of the sample | offset bench |
 | v_cmp | the comparator's own block run | offset bench |
 
@@ -208,9 +284,10 @@ with another bench.
 writes build/spectrum.png. `make cal CORNER=ss_cold` runs the whole
 calibration on the model with that corner's block runs and prints the codes of
 both passes, the mean code and the residual. Their last runs, in the working
-tree of 5551aa4 (the circuits and benches of c32e4d9), are summarised below,
-with `make rtl` from commit a8856ff, whose logic and flow have not changed
-since. The model is linear and noiseless in time, so the spectrum's largest
+tree of 5551aa4 (the circuits and benches of c32e4d9, with the first-cut
+drive cells), are summarised below, with `make rtl` from commit a8856ff, whose
+logic and flow have not changed since. make spectrum and make cal were not
+run again on the second-cut drive cells. The model is linear and noiseless in time, so the spectrum's largest
 spur is its numerical floor. On nominal devices the running offset at code 32
 is small, and both passes end one code below 32, because the search keeps a
 code only where the output lies below zero.
@@ -252,50 +329,50 @@ signoff/chop_load.toml, run above).
 
 ### 1.5 CPU
 
-The whole `.ci/run` of the run above took 27 min 19 s on 8 cores and 148.4
-CPU-minutes (147 min 4 s user, 1 min 17 s system), against a budget of 30
-minutes and 200 CPU-minutes. signoff runs one simulation a core, on 8 cores of
-an Intel Xeon at 2.0 GHz. The CPU of each bench in this run is given below.
-Command benches print the CPU of all their child processes (cpu_s); the
-start-up deck prints ngspice's transient time (tran_cpu_s).
+The whole `.ci/run` of 5d06eae took 71 min 38 s and 245.5 CPU-minutes (243
+min 22 s user, 1 min 46 s system) on 8 cores of an Intel Xeon at 2.0 GHz,
+while a clean-clone run of 55cb9ff ran beside it on the same machine. That
+run took 59 min 30 s and 177.2 CPU-minutes and ended SIGNOFF FAIL, because
+its 10- and 15-minute time-outs (tripled by signoff's patience) stopped all
+six start-up runs and one offset sample on the shared machine, so its CPU
+leaves out what those runs would still have taken. With both runs on the
+machine, every simulation took about twice its CPU of a quiet machine. The
+CPU of each bench of the run of 5d06eae is given below, with that of 55cb9ff
+beside it. Command benches print the CPU of all their child processes
+(cpu_s); the start-up deck prints ngspice's transient time (tran_cpu_s).
 
-| Bench | Runs | CPU (s) | Longest run (s) |
-|---|---|---|---|
-| offset | 15 | 4319 | 316 |
-| startup (transient time) | 6 | 1222 | 208 |
-| conversion | 3 | 1210 | 426 |
-| chop | 9 | 401 | 55 |
-| divider | 1 | 337 | 337 |
-| sar_flow | 1 | 104 | 104 |
-| drive | 3 | 52 | 17 |
-| sar_rtl | 1 | 19 | 19 |
-| trim_table | 3 | 9 | 5 |
-| everything else (loops, comparator, headroom, start-up outside its transient, layout, DRC, LVS, extraction, faults, unit tests) | | about 1230, by difference | |
+| Bench | Runs | CPU (s) | Longest run (s) | 55cb9ff beside it, CPU (s) |
+|---|---|---|---|---|
+| offset | 15 | 6274 | 455 | 4869 over 14 runs, one stopped |
+| startup (transient time) | 6 | 3464 | 674 | all six stopped by their time-out |
+| conversion | 3 | 3319 | 1627 | 1966 |
+| drive | 18 | 922 | 113 | 56 over 3 runs |
+| chop | 9 | 646 | 79 | 489 |
+| drive_modes_ci | 1 | 357 | 357 | not a bench |
+| sar_flow | 1 | 119 | 119 | 91 |
+| sar_rtl | 1 | 19 | 19 | 15 |
+| trim_table | 3 | 12 | 6 | 11 |
 
-The drive cells first doubled the CPU of every LO-rate transient (528 s
-against about 250 s for a conversion phase at tt), because every transistor
-adds to every step and lo_drive's staggered edges add steps. The levers that
-paid for them and for the new benches are a slimmer chop_drive (39 transistors
-against 77) and lo_drive (18 against 28), trtol = 100, and offset windows
-four and six periods shorter, with extensions for a sample that needs them
-(doc/failures/drive-cells-cpu.rst). signoff dispatches benches in the order of
-their rows, the locked rows first, so the divider-mode transients run inside
-the conversion bench at tt, which starts at once, and not in a bench of their
-own behind every locked bench. The start-up runs stop at checkpoints, but
-their check uses raw values, which the chopper's spikes on OP/ON keep about 20
-mV from their means, so every run went on to 4 us and the checkpoints saved
-nothing. Earlier clean-clone runs on this machine took 30 min 16 s and 170.7
-CPU-minutes (a3ca27a, windows of 24 to 30 and 12 to 18 periods, the divider in
-a bench of its own), 27 min 19 s and 148.4 CPU-minutes (c32e4d9, windows of 20
-to 26 and 10 to 16), and 32 min 48 s and 189.4 CPU-minutes (a37c485, the same
-code as c32e4d9), whose benches all took 16 to 60% more CPU for the same
-simulations. A clean-clone run of dd3cb1a (the divider transients inside the
-conversion bench, trimmed window 6 to 12) ran while the machine was as slow as
-for a37c485: its spec stage took 1509 s against 1206 s and 1546 s, with
-10,259 s of bench CPU. The 30-minute budget was met in one of these runs and
-missed by 16 s to about 3 minutes in the others, while the CPU stayed within
-200 CPU-minutes in each. A start-up check on chopper-period means, in place of
-raw values, is the next lever.
+The CPU of this landing grew against 55cb9ff, so the condition that new
+benches pay for themselves is not met. The changed benches were run again at
+tt, both commits at once, from the clean clones of the two runs above (one
+simulation a core, four at a time):
+
+⟪ab_table⟫
+
+Three things raised the CPU. The second-cut cells make every channel
+transient slower (an offset sample by about a fifth). The conversion bench's
+first window missed its 0.3 mV settling tolerance by a few hundredths of a
+millivolt at tt and ss_cold, because the model's gain now lies 0.4 to 0.6 dB
+from the transistors', so those phases ran again from the output they had
+reached. The drive bench now runs five mismatch samples at every corner with
+an I and a Q cell, and drive_modes_ci runs a ramp and a mode change at
+ss_cold. The start-up check on chopper-period means saved 30% of the start-up
+transient (section 1.6) and the divider-mode runs start from their pin-mode
+twins, which is far from enough. The levers that remain are the offset
+bench's windows and starts, a start of each conversion phase from a measured
+rather than a modelled output, the drive bench's samples at tt and ff_hot,
+and the LO runs' length.
 
 ### 1.6 Accuracy of the shorter runs
 
@@ -307,11 +384,15 @@ the output that the model predicts for its RF phase. The offset windows are
 20 to 26 chopper periods untrimmed and 6 to 12 trimmed, and a window whose
 half-window means differ by more than 0.1 mV is followed by the next one, at
 most twice. The conversion bench runs each RF phase in a 0.21 us transient.
-Start-up stops at the first checkpoint from 2.4 us at which every
-common-mode node has stayed within 10 mV of its last chopper-period mean for
-1.2 us, else at 4 us, with a 1 ns step ceiling; its post refuses a settling
-time within 1 us of the end. Every transient runs with trtol = 100 against
-ngspice's default of 7.
+A conversion run whose half-window means differ by more than 0.3 mV runs
+once more from the output it reached, and each divider-mode run starts from
+its pin-mode twin's settled output. Start-up stops at the first checkpoint,
+every 0.2 us from 2.2 us, at which the chopper-period means of every
+common-mode node have stayed within 10 mV of the last one for 1.2 us, the
+post's own measure of settling, else at 4 us, with a 1 ns step ceiling; its
+post refuses a settling time within 1 us of the end. In the CI run of 5d06eae
+the runs stopped at 2.4 to 3.2 us. Every transient runs with trtol = 100
+against ngspice's default of 7.
 
 The checks of the shorter runs are listed below.
 
@@ -332,6 +413,9 @@ The checks of the shorter runs are listed below.
 | Offset before trim, largest change over the 15 samples (mV), windows 24 to 30 and 12 to 18 against 20 to 26 and 10 to 16 periods | | 0.087 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
 | Offset after trim, largest change over the 15 samples (mV), the same | | 0.015 | extracted, clean-clone runs of a3ca27a and c32e4d9 |
 | Offset after trim, largest change over the 15 samples (mV), trimmed window 10 to 16 against 6 to 12 periods, codes unchanged | | 0.050 | extracted, clean-clone runs of c32e4d9 and dd3cb1a |
+| Start-up settling, tt, -20 C and 85 C (us), checkpoints on chopper-period means against raw values | 1.6436 and 1.2718 | 1.6436 and 1.2718 | schematic, start-up deck of 55cb9ff and the same deck with the new checkpoints, run side by side |
+| Start-up final common mode, tt, -20 C and 85 C (mV), the same | 2.752 and 2.983 | 2.751 and 2.979 | the same runs |
+| Start-up transient time, tt, both temperatures (s), the same | 593 | 414 | the same runs, the old deck stopping at 4 us |
 The 40 ps ceiling moved the conversion gain by 0.14 dB when the bench drove
 the quads with 40 ps edges, so the conversion bench keeps 10 ps
 (doc/failures/conversion-step-ceiling.rst); with the drive cells the average
