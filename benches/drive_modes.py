@@ -35,10 +35,11 @@ SELECT_EDGE = 100e-12
 # both runs judge duty alone, as drive's divider run does
 CEILING = drive.DIVIDER_CEILING
 
-# The divider state that CI steps at ss_cold. In make drive-modes at ss_cold
-# on the second-cut cells the duty from one chopper period after the step was
-# the steady duty in every state, and state 6, where CHSEL falls as the
-# divider's output falls, left the shortest runt (35 ps), so it is kept.
+# The divider state that CI steps at ss_cold. In make drive-modes on the
+# second-cut cells the duty from one chopper period after the step was the
+# steady duty in every state that ran at ss_cold (0 to 12; state 13 stopped on
+# a time step too small), and state 6, where CHSEL falls as the divider's
+# output falls, left the shortest runt (35 ps), so it is kept.
 WORST_STATE = 6
 
 

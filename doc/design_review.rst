@@ -354,7 +354,10 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
      - ``make drive-modes`` (supply ramp and CHSEL falling at each of the 16
        divider states, tt and ss_cold); project rows of ``drive_modes_ci`` at
        ss_cold (one ramp and the mode change at divider state 6): 49 edges and
-       the steady duty within 0.001% in the CI run of 5d06eae.
+       the steady duty within 0.001% in the CI run of 5d06eae. make
+       drive-modes gave the same at tt in all 16 states and at ss_cold in
+       states 0 to 12; state 13 stopped on a time step too small (open in
+       signoff/pending).
    * - F4
      - The divider ran on nominal devices only, was checked by counting
        crossings, and carried no wire loads.

@@ -358,7 +358,11 @@ benches pay for themselves is not met. The changed benches were run again at
 tt, both commits at once, from the clean clones of the two runs above (one
 simulation a core, four at a time):
 
-⟪ab_table⟫
+| Bench at tt | 55cb9ff (s) | 5d06eae (s) | Ratio |
+|---|---|---|---|
+| offset, two mismatch samples | 354.5 and 414.8 | 477.1 and 450.1 | 1.21 |
+| conversion, pin and divider mode | 919 | 1659, both pin-mode phases run twice | 1.81 |
+| start-up transient, both temperatures, 55cb9ff's deck against it with the new checkpoints alone | 593 | 414 | 0.70 |
 
 Three things raised the CPU. The second-cut cells make every channel
 transient slower (an offset sample by about a fifth). The conversion bench's
@@ -422,6 +426,47 @@ the quads with 40 ps edges, so the conversion bench keeps 10 ps
 step is near 2.6 ps and the ceiling no longer binds. The offset bench uses
 40 ps. trtol = 40 halved the transient time of a conversion phase and 100 took
 a further quarter (doc/failures/drive-cells-cpu.rst).
+
+### 1.7 Runs outside CI
+
+The make targets below were run in the working tree on the circuits of
+5d06eae, each on the extracted core where the bench uses it.
+
+`make duty` (tt) gives the datasheet's table of the chopping attenuation
+against the pins' duty error from -5 to +5%. In pin mode it peaks near -0.25%,
+where chop_drive's own +0.12% is cancelled (38.9 dB at 0% and 34.3 dB at
+-1%), and falls to 31.7 dB at +1%, the sense that CI judges, and to 19.7 and
+20.3 dB at +5 and -5%. In divider mode it stays at 38.96 to 39.01 dB whatever
+the LO pins' duty error. The LO's commutation duty follows the LO pins' duty
+error with a gain of 1.004 and an offset of -0.17 points (44.81% at -5% and
+54.85% at +5%). The run took 653 CPU seconds.
+
+The VDDC runs of `make crossings` (benches/vddc_split.toml, its conversion
+line run alone) put VDD and VDDC at opposite ends of the supply range at ss,
+-20 C. With VDD at 1.26 V and VDDC at 1.14 V the gain is 24.91 dB and the
+running headroom of the gm pair 2.89 mV (the first cut left 1.4 mV there);
+with VDD at 1.14 V and VDDC at 1.26 V, 25.01 dB and 83.2 mV. VDDC may
+therefore sit anywhere in the supply range whatever VDD is, with the least
+margin when it sits 120 mV below VDD. The drive bench ran at the 13 crossed
+corners and the two VDDC corners to set their duty senses: lo_drive's own
+residual is -0.39 to -0.01% at every one but ss, 1.14 V, 85 C (+0.05%), and
+chop_drive's +0.115 to +0.121% everywhere. lo_drive's own error is 0.10 to
+0.41%, and the LO crossing 0.870 to 0.929 VDD at the crossed corners, lowest
+at fs, 1.26 V, 85 C (0.835 and 1.008 of VDD at the two VDDC corners, where
+the gates swing to VDDC).
+
+`make drive-modes` ran on the same circuits at tt and ss_cold (2434 CPU
+seconds at tt, 120 to 260 s a case). The judged span is the 200 ns from one
+chopper period after the ramp or the step. At tt the ramp and all 16 divider
+states gave 49 chopper edges with the duty within 0.005 points of its steady
+51.12%, and the shortest half period after a step was 1.40 to 2.74 ns. At
+ss_cold the ramp and states 0 to 12 gave 49 edges within 0.001 points of
+51.12%; states 6 and 7, where CHSEL falls as the divider's output falls, left
+runts of 35 and 64 ps, and the others none shorter than 3.99 ns. State 13
+stopped at 24.6 ns with a time step too small at the fixture's tail-current
+source (Vtl), so the bench ended there and states 14 and 15 did not run; the
+figures of states 0 to 12 were read from their records with the bench's own
+functions. CI keeps the ramp and state 6 at ss_cold.
 
 ## 2 Commands
 
