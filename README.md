@@ -353,8 +353,13 @@ beside it. Command benches print the CPU of all their child processes
 | sar_rtl | 1 | 19 | 19 | 15 |
 | trim_table | 3 | 12 | 6 | 11 |
 
-The CPU of this landing grew against 55cb9ff, so the condition that new
-benches pay for themselves is not met. The changed benches were run again at
+A later clean-clone run of c62e663 (the same benches and circuits, with the
+sampled row in `signoff/pending`) alone on the machine took 39 min 11 s and
+231.2 CPU-minutes and exited 0, with northchop SIGNOFF OPEN and ota and
+chop_load SIGNOFF PASS; its offset bench took 5793 s, conversion 3085 s,
+start-up 1269 s, drive 984 s, chop 700 s and drive_modes_ci 319 s. The CPU of
+this landing grew against 55cb9ff, so the condition that new benches pay for
+themselves is not met, and the 30-minute and 200 CPU-minute budget is missed. The changed benches were run again at
 tt, both commits at once, from the clean clones of the two runs above (one
 simulation a core, four at a time):
 
