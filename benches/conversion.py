@@ -281,6 +281,8 @@ def noise_estimate(setting, gain, baseband_text, rf_text, load_output, ota_scale
     devices take; the held run shows neither the chopper's nor the quad's
     conductance across OP/ON. lo_duty is the quads' commutation duty, whose
     error passes a share |2 D - 1| of the gm pair's flicker to the output.
+    The quad switches' own 1/f noise, which reaches the output while both LO
+    phases conduct at each crossing, has no term.
     """
     kelvin = setting.temp + KELVIN_OFFSET
     found = ngrun.values(baseband_text)
@@ -335,7 +337,8 @@ def load_output_noise(setting, parameters):
 
 def print_noise(noise, terms, source, held_load, model_load, lo_duty=None):
     print("note: noise_nv is an estimate from .noise with the quads held, scaled for switching, "
-          "with the load's chopped noise at 100 kHz from the model in place of the load's devices")
+          "with the load's chopped noise at 100 kHz from the model in place of the load's devices; "
+          "it leaves out the switching quads' own 1/f noise")
     if lo_duty is None:
         print("note: the pair flicker leak takes a 50 % LO duty, because no transient of this run measured it")
     else:

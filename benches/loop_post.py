@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop_post.py   loop crossover and phase margin from double injection
+# loop_post.py   loop crossover and phase margin from double injection, and the
+#                OTA's gain in its TIA loading
 # ------------------------------------------------------------------------------
 
 import math
@@ -42,6 +43,31 @@ def loop(folder, name):
     return measure.loop_margin(frequencies, [measure.middlebrook(v, i) for v, i in zip(tv, ti)])
 
 
+def ota_gain(folder):
+    """(|T|, beta, A_loaded, A_unloaded) at the lowest frequency of the TIA loop's sweep.
+
+    T is the double-injection loop gain and beta = v(op,on) / v(outp,outn) the
+    feedback factor from the break to the OTA's inputs, so the OTA's gain into
+    Rf and the mixer's output is |T| / beta. The ratio v(aop,aon) / v(op,on) on
+    the OTA's side of the break holds the drop across the OTA's own output
+    resistance, so it is the OTA's gain at its own outputs, unloaded.
+    """
+    frequencies, tv = read_complex(folder / "tia_tv.dat")
+    for name in ("tia_ti", "tia_beta", "unloaded"):
+        again, _ = read_complex(folder / f"{name}.dat")
+        if again[0] != frequencies[0]:
+            raise MeasureError(f"{name}.dat starts at {again[0]:g} Hz, tia_tv.dat at {frequencies[0]:g} Hz")
+    _, ti = read_complex(folder / "tia_ti.dat")
+    _, beta = read_complex(folder / "tia_beta.dat")
+    _, unloaded = read_complex(folder / "unloaded.dat")
+    loop_gain = measure.middlebrook(tv[0], ti[0])
+    if loop_gain.real <= 0:
+        raise MeasureError(f"the TIA loop gain at {frequencies[0]:g} Hz is not positive: {loop_gain:g}")
+    if not 0 < abs(beta[0]) < 1:
+        raise MeasureError(f"the feedback factor at {frequencies[0]:g} Hz is {abs(beta[0]):g}, outside 0 to 1")
+    return abs(loop_gain), abs(beta[0]), abs(loop_gain) / abs(beta[0]), abs(unloaded[0])
+
+
 def main(arguments):
     bare = "--bare" in arguments
     names = [argument for argument in arguments if argument != "--bare"]
@@ -56,8 +82,11 @@ def main(arguments):
         print(f"{prefix}crossover_mhz = {crossing / 1e6:.4f}")
         print(f"{prefix}phase_margin_deg = {margin:.3f}")
     if "tia" in names:
-        frequencies, gain = read_complex(folder / "gain.dat")
-        print(f"gain_db = {20 * math.log10(abs(gain[0])):.3f}")
+        loop_gain, beta, loaded, unloaded = ota_gain(folder)
+        print(f"loop_gain_db = {20 * math.log10(loop_gain):.3f}")
+        print(f"feedback_factor = {beta:.4f}")
+        print(f"gain_db = {20 * math.log10(loaded):.3f}")
+        print(f"gain_unloaded_db = {20 * math.log10(unloaded):.3f}")
 
 
 if __name__ == "__main__":

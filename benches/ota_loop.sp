@@ -1,4 +1,5 @@
-* ota_loop.sp   TIA loop gain by double injection, quads held
+* ota_loop.sp   TIA loop gain by double injection, quads held, and the OTA's
+*               gain in its TIA loading as that loop gain over the feedback factor
 .include ../circuits/tia.sp
 .include ../circuits/channel.sp
 .include held.sp
@@ -23,11 +24,16 @@ alter vinn acmag = 0.5
 alter vinn acphase = 180
 ac dec 20 10 1g
 let tv = -(v(aop) - v(aon))/(v(outp) - v(outn))
-let gain = (v(aop) - v(aon))/(v(xdut.op) - v(xdut.on))
-let mag_gain = mag(gain)
-meas ac ota_gain_vv find mag_gain at=10
+* feedback factor: the share of the feedback side's swing that reaches the
+* OTA's inputs through Rf || Cf into the mixer's and the load's outputs
+let beta = (v(xdut.op) - v(xdut.on))/(v(outp) - v(outn))
+* the ratio at the OTA's side of the break, which includes the drop across the
+* OTA's own output resistance, so it is the OTA's gain at its own outputs,
+* unloaded, not its gain into Rf and the mixer
+let unloaded = (v(aop) - v(aon))/(v(xdut.op) - v(xdut.on))
 wrdata tia_tv.dat tv
-wrdata gain.dat gain
+wrdata tia_beta.dat beta
+wrdata unloaded.dat unloaded
 
 * current injection
 alter vinp acmag = 0

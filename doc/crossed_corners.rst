@@ -54,11 +54,18 @@ missed.
 
 The conversion bench meets both rows at every crossing: the gain lies between
 22.35 dB (ff, 1.14 V, 85 C) and 24.84 dB (tt with the wcs passives), and the
-noise estimate between 4.22 and 6.23 nV/rtHz. The worst noise is at ss, 1.14
-V and 85 C, where the design before the clock drive, with the bench's ideal
-clocks, read 22.67 dB and 6.39 nV/rtHz; with the drive cells it reads 23.42 dB
-and 6.23 nV/rtHz, of which the OTA's term, scaled by the running noise gain,
-is 2.03 nV/rtHz.
+noise estimate between 4.22 and 6.23 nV/rtHz (quads' own 1/f left out). The
+worst noise is at ss, 1.14 V and 85 C, where the design before the clock
+drive, with the bench's ideal clocks, read 22.67 dB and 6.39 nV/rtHz; with the
+drive cells it reads 23.42 dB and 6.23 nV/rtHz, of which the OTA's term,
+scaled by the running noise gain, is 2.03 nV/rtHz.
+
+In the table, the rows "OTA gain in TIA loading" hold the OTA's gain at its
+own outputs, unloaded, and not its gain into Rf and the mixer: the ota_loop
+bench of that run read the ratio of the OTA's output to its input on the OTA's
+side of the loop break, which holds the drop across the OTA's own output
+resistance. make crossings has not been run with the bench's reading in the
+TIA loading, the loop gain over the feedback factor.
 
 .. include:: crossed_corners_table.rst
 
@@ -82,27 +89,27 @@ make test's headroom check now requires every stack to stay saturated at
 ss_cold and 85 C.
 
 On the final circuits every loop, gain, comparator and start-up row is met at
-every crossing. The OTA keeps 74.7 to 81.7 dB of gain in its TIA loading, the
-TIA loop 73.0 to 80.1 degrees, the OTA's common-mode loop 61.1 to 66.3 degrees
-and the load's 59.5 to 70.1 degrees, and start-up settles in 1.12 to 1.80 us
-within 5.1 mV of 0.63 VDD. The load keeps at least 38.8 mV of headroom (fs,
-1.14 V, 85 C) and 55.4 mV at ss, 1.14 V, 85 C, where it had 1.4 mV. The OTA
-keeps 21.1 mV there (its cascode bias source XMCQ, 25 mV before the load
-changed), which is saturated. The 50 mV rule binds at ss_cold only, and no
-change was made for it.
+every crossing. The OTA keeps 74.7 to 81.7 dB of gain at its own outputs,
+unloaded, the TIA loop 73.0 to 80.1 degrees, the OTA's common-mode loop 61.1
+to 66.3 degrees and the load's 59.5 to 70.1 degrees, and start-up settles in
+1.12 to 1.80 us within 5.1 mV of 0.63 VDD. The load keeps at least 38.8 mV of
+headroom (fs, 1.14 V, 85 C) and 55.4 mV at ss, 1.14 V, 85 C, where it had 1.4
+mV. The OTA keeps 21.1 mV there (its cascode bias source XMCQ, 25 mV before
+the load changed), which is saturated. The 50 mV rule binds at ss_cold only,
+and no change was made for it.
 
 One miss remains, and it is listed in signoff/pending. At fs, 1.14 V and 85 C
 the OTA's input cascodes XM3 and XM4 are 14.4 mV out of saturation, while the
-OTA's gain (74.7 dB) and every loop margin are met there. Their drains sit one
-VSG of XM7 below VDD, and their sources one replica drop above a tail that the
-fast input pair raises, so the input pair and the cascodes share only about 13
-mV above their two VDSAT. Shortening the replica resistor XRCR from 60 to 55
-um (tried on b3f2c3f) left XM3 at -1.2 mV and took the input pair at ss_cold
-from 72.3 to 59.7 mV, close to the 50 mV rule, so it was not applied. A real
-fix needs a lower VSG on XM7 or a larger VGS on the input pair, both drawn
-matched devices. The mixer quad enters triode at several crossings, by at most
-59.1 mV (fs, 1.26 V, 85 C), which is less than at ff_hot and allowed by the
-specification.
+OTA's unloaded gain (74.7 dB) and every loop margin are met there. Their
+drains sit one VSG of XM7 below VDD, and their sources one replica drop above
+a tail that the fast input pair raises, so the input pair and the cascodes
+share only about 13 mV above their two VDSAT. Shortening the replica resistor
+XRCR from 60 to 55 um (tried on b3f2c3f) left XM3 at -1.2 mV and took the
+input pair at ss_cold from 72.3 to 59.7 mV, close to the 50 mV rule, so it was
+not applied. A real fix needs a lower VSG on XM7 or a larger VGS on the input
+pair, both drawn matched devices. The mixer quad enters triode at several
+crossings, by at most 59.1 mV (fs, 1.26 V, 85 C), which is less than at ff_hot
+and allowed by the specification.
 
 1.4 Not run
 -----------

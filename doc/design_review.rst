@@ -417,3 +417,22 @@ them. G5 comes from the review of the changed plan and concerns the same pins.
        senses belongs to the IIP2 measurement, which is not built.
      - ``drive`` with the pins' skew in both signs at every corner (the
        ``lo_crossing`` row takes the lowest crossing of the runs).
+
+7 Cases found in the documents
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DOC1
+     - The OTA gain row was the unloaded ratio, the noise estimate omitted
+       the quads' own 1/f, and LIN and CIN read as dummy loads.
+     - minor
+     - Gain read as T over the feedback factor; both statements corrected.
+     - ``ota_loop``; ``test_loop_post.py``; ``test_datasheet.py``.

@@ -173,6 +173,13 @@ PIN_CAPACITANCE_COLUMNS = [
     ("cin_cap_ff",   "CIN (fF)"),
     ("chsel_cap_ff", "CHSEL (fF)"),
 ]
+TIA_LOOP_COLUMNS = [
+    ("loop_gain_db",     "Loop gain T (dB)"),
+    ("feedback_factor",  "Feedback factor"),
+    ("gain_db",          "OTA gain in TIA loading (dB)"),
+    ("gain_unloaded_db", "OTA gain at its own outputs, unloaded (dB)"),
+    ("phase_margin_deg", "Phase margin (deg)"),
+]
 DRIVE_CURRENT_COLUMNS = [
     ("idd_drive_ma", "Drive (mA)", magnitude("idd_drive_ma")),
     ("idd_drive_ma", "Share of supply (%)", share_of_supply),
@@ -806,12 +813,12 @@ def load_run(root, build, name, pending):
     return run
 
 
-def bench_figures(run, bench):
-    """[(folder, figures or None, notes)] of a bench's command.log files; a missing log gives None."""
+def bench_figures(run, bench, log="command.log"):
+    """[(folder, figures or None, notes)] of a bench's command.log files (post.log of a deck); a missing log gives None."""
     found = []
     for path in bench_folders(run, bench):
-        if (path / "command.log").is_file():
-            figures, notes = read_figures(path / "command.log")
+        if (path / log).is_file():
+            figures, notes = read_figures(path / log)
             found.append((path, figures, notes))
         else:
             found.append((path, None, []))
@@ -996,13 +1003,13 @@ def figure_cell(figures, column):
         return "not printed"
 
 
-def figures_table(run, runs, columns, first="Run"):
+def figures_table(run, runs, columns, first="Run", log="command.log"):
     header = [first, *(column[1] for column in columns)]
     cells = []
     for folder, figures, _ in runs:
         point = point_text(*folder_point(run, folder))
         if figures is None:
-            cells.append([point, *(["no command.log"] + [""] * (len(columns) - 1))])
+            cells.append([point, *([f"no {log}"] + [""] * (len(columns) - 1))])
             continue
         cells.append([point, *(figure_cell(figures, column) for column in columns)])
     return table(header, cells)
@@ -1053,10 +1060,12 @@ def description():
         "common-mode load whose two PMOS sources are commuted between the outputs at 122.5 MHz (LO/16), which moves "
         "their 1/f noise and mismatch to the chopper frequency.")
     lines += paragraph(
-        "The IP drives its own quads. lo_drive takes both LO phases from the edge of LIP and makes them overlap high "
-        "through a cross-coupled NOR stage, so the gm pair keeps its headroom through every LO crossing. chop_drive "
-        "makes the chopper phases overlap low for the PMOS switches. It takes the chopper from CIP with CHSEL low, or "
-        "with CHSEL high from a divide-by-16 of the LO, whose duty does not depend on the pins.")
+        "The IP drives its own quads. lo_drive receives LIP and LIN in two matched inverters locked complementary by "
+        "cross-coupled devices, so that both LO phases follow the pins' crossing, and overlaps them high through a "
+        "cross-coupled NOR stage, so that the gm pair keeps its headroom through every LO crossing. chop_drive receives "
+        "CIP and CIN through two identical select gates and overlaps the chopper phases low for the PMOS switches in a "
+        "cross-coupled NAND stage. It takes the chopper from its pins (CHSEL low) or from a divide-by-16 of the LO "
+        "(CHSEL high), whose duty does not depend on the pins.")
     lines += paragraph(
         "A 6-bit R-2R rppd trim ladder beside the load steers a small current between the outputs to null the output "
         "offset. At start-up a successive-approximation (SAR) search, clocked by the chopper clock, sets the trim code from "
@@ -1096,8 +1105,8 @@ def pins(sheet, channel):
         values = [figures[f"{pin}_cap_ff"][0] for figures in measured if f"{pin}_cap_ff" in figures]
         return corner_cell(values) if values else "not measured"
 
-    lines += paragraph("The pins of the channel are listed below. The clock drive has its own supply pin, VDDC, at the "
-                       "level of VDD, and its current is part of the supply current.")
+    lines += paragraph("The pins of the channel are listed below. The clock drive has its own supply pin, VDDC, and its "
+                       "current is part of the supply current. The clock pins swing to VDDC.")
     if measured:
         lines += paragraph(f"The capacitance of each clock pin is its range over the drive runs of the {CHANNEL} run, "
                            f"in {source}, simulated on {netlist_of(channel, 'drive')}. The figures of each run are given in "
@@ -1107,10 +1116,10 @@ def pins(sheet, channel):
                             f"the {CHANNEL} run left no drive command.log in {source}")
     lines += table(["Pin", "Direction", "Level", "Capacitance (fF)", "Function"], [
         ["RFP, RFN", "in", "AC coupled", "", "RF input, 1930 to 1990 MHz, from a 100 ohm differential source"],
-        ["LIP", "in", "0 to VDD", capacitance("lip"), "LO, 1960 MHz; lo_drive takes both quad phases from its edge"],
-        ["LIN", "in", "0 to VDD", capacitance("lin"), "complement of LIP, into a load matched to that of LIP"],
-        ["CIP", "in", "0 to VDD", capacitance("cip"), "chopper clock, 122.5 MHz, synchronous with the LO, used with CHSEL low"],
-        ["CIN", "in", "0 to VDD", capacitance("cin"), "complement of CIP, into a load matched to that of CIP"],
+        ["LIP", "in", "0 to VDDC", capacitance("lip"), "LO, 1960 MHz; the quad phases follow the crossing of LIP and LIN"],
+        ["LIN", "in", "0 to VDDC", capacitance("lin"), "complement of LIP, received as such; its skew moves the LO duty"],
+        ["CIP", "in", "0 to VDDC", capacitance("cip"), "chopper clock, 122.5 MHz, synchronous with the LO, used with CHSEL low"],
+        ["CIN", "in", "0 to VDDC", capacitance("cin"), "complement of CIP, received as such, used with CHSEL low"],
         ["CHSEL", "in", "CMOS", capacitance("chsel"), "chopper from CIP (low) or from LO/16 (high)"],
         ["IBIAS", "in", "20 uA", "", "reference current into the pin"],
         ["T0 to T5", "in", "CMOS", "", "trim code, 32 at reset"],
@@ -1229,6 +1238,26 @@ def electrical(sheet, channel, rows):
     lines += clock_inputs(sheet, channel)
     lines += divider_mode(sheet, channel)
     lines += vddc_split(sheet)
+    lines += tia_loop(sheet, channel)
+    return lines
+
+
+def tia_loop(sheet, channel):
+    """The OTA's gain in its TIA loading, with the unloaded ratio beside it, from the ota_loop deck's post."""
+    lines = title("4.6 TIA loop and the OTA's gain in its loading", "-")
+    source = f"{sheet.shown(channel.folder)}/spec/ota_loop"
+    runs = bench_figures(channel, "ota_loop", "post.log")
+    if not runs:
+        return lines + sheet.lack("table of the TIA loop", f"the {CHANNEL} run left no ota_loop run folders in {source}")
+    lines += paragraph("The TIA loop is broken between the OTA's outputs and the feedback side, with the quads held, "
+                       "and its loop gain T at 10 Hz is read by voltage and current injection at the break. The "
+                       "feedback factor is the share of the feedback side's differential swing that reaches the OTA's "
+                       "inputs, and the OTA's gain in its TIA loading, into Rf and the mixer's output, is T over the "
+                       "feedback factor. The ratio of the OTA's output to its input on the OTA's side of the break "
+                       "holds the drop across the OTA's own output resistance, so it is the OTA's gain at its own "
+                       "outputs, unloaded, and is listed beside it. The figures are read from the post.log of each "
+                       f"run folder in {source}, simulated on {netlist_of(channel, 'ota_loop')}.")
+    lines += figures_table(channel, runs, TIA_LOOP_COLUMNS, "Corner", "post.log")
     return lines
 
 
@@ -1354,8 +1383,9 @@ def matching(sheet, channel, rows):
                           "100 Hz, computed by the model from the load's own .noise with the chopper held and its "
                           "commutation from a short transient through chop_drive, with the chopper from the pins or, in "
                           "the divider rows, from the LO divider. The noise figure is an estimate from .noise with the quads "
-                          "held in one state, scaled for switching, with the chopped load term from the model. The rows "
-                          f"are judged in the {CHANNEL} run.")
+                          "held in one state, scaled for switching, with the chopped load term from the model. The "
+                          "estimate leaves out the switching quads' own 1/f noise, which reaches the output while both LO "
+                          f"phases conduct at each crossing. The rows are judged in the {CHANNEL} run.")
 
     lines += title("5.1 Noise estimate", "-")
     source = f"{sheet.shown(channel.folder)}/spec/conversion"

@@ -339,7 +339,7 @@ def test_new_rows_and_pins_of_the_case(project, tmp_path):
                   '"Conversion gain, divider mode (dB)"'):
         assert electrical < text.index(label) < matching
     assert text.index('"Chopping attenuation at 100 Hz, divider mode (dB)",>= 30,39.15 to 39.64,,,39.15,"tt, 85 C",model') > matching
-    for pin in ("LIP,in,0 to VDD,23.51 to 24.71", "CHSEL,in,CMOS,3.118 to 3.301", '"VDD, VDDC, VSS",supply'):
+    for pin in ("LIP,in,0 to VDDC,23.51 to 24.71", "CHSEL,in,CMOS,3.118 to 3.301", '"VDD, VDDC, VSS",supply'):
         assert pin in text
     assert "LOP, LON" not in text and "TRIM[5:0]" not in text
     assert "in runs/northchop/spec/drive, simulated on extracted chop_load, others schematic" in text
@@ -416,7 +416,7 @@ def test_missing_clock_inputs_are_written_down(project, tmp_path):
     assert "The table of the clock source conditions is missing from this datasheet because benches/ngrun.py is missing." in text
     assert ("The table of the clock drive figures is missing from this datasheet because the northchop run left no "
             "drive run folders in runs/northchop/spec/drive.") in text
-    assert "LIP,in,0 to VDD,not measured" in text
+    assert "LIP,in,0 to VDDC,not measured" in text
     assert "The input capacitance of the clock pins is missing because" in text[text.index("9.5 What this datasheet lacks"):]
 
 
@@ -585,3 +585,38 @@ def test_a_vddc_split_log_without_headroom_fails(project, tmp_path):
     split_project(project, {"ss_cold_vddc_low": "gain_db = 24.6\n", "ss_cold_vddc_high": SPLIT_LOG.format(gain=24, headroom=4)})
     with pytest.raises(DatasheetError, match="lacks run_headroom_mv"):
         datasheet.write(project, project / "runs", tmp_path / "doc")
+
+
+def test_clock_pins_are_both_received(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    pins = text[text.index("2 Pins"):text.index("3 Operating conditions and corners")]
+    assert "the quad phases follow the crossing of LIP and LIN" in pins
+    assert "complement of LIP, received as such" in pins and "complement of CIP, received as such" in pins
+    assert "load matched" not in text and "from the edge of LIP" not in text
+    assert "lo_drive receives LIP and LIN in two matched inverters locked complementary" in text
+    assert "chop_drive receives CIP and CIN through two identical select gates" in text
+
+
+def test_noise_estimate_says_what_it_leaves_out(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    matching = text[text.index("5 Dynamic matching and noise"):text.index("5.1 Noise estimate")]
+    assert ("The estimate leaves out the switching quads' own 1/f noise, which reaches the output while both LO "
+            "phases conduct at each crossing.") in matching
+
+
+def test_tia_loop_table_of_the_case(project, tmp_path):
+    folder = project / "runs" / "northchop" / "spec" / "ota_loop" / "tt_temp_85"
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASES / "ota_loop_post.log", folder / "post.log")
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    loop = text[text.index("4.6 TIA loop and the OTA's gain in its loading"):text.index("5 Dynamic matching and noise")]
+    assert "is T over the feedback factor" in loop
+    assert ('Corner,Loop gain T (dB),Feedback factor,OTA gain in TIA loading (dB),'
+            '"OTA gain at its own outputs, unloaded (dB)",Phase margin (deg)') in loop
+    assert '"tt, 85 C",62.45,0.5374,67.84,76.83,75.55' in loop
+
+
+def test_missing_tia_loop_table_is_written_down(project, tmp_path):
+    text = flat(datasheet.write(project, project / "runs", tmp_path / "doc"))
+    assert ("The table of the TIA loop is missing from this datasheet because the northchop run left no ota_loop run "
+            "folders in runs/northchop/spec/ota_loop.") in text

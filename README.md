@@ -91,7 +91,7 @@ loop, start-up and chop figures both temperature ends of each corner.
 | Conversion gain (dB) | >= 18 | 23.89 | 24.77 | 22.66 | transistors | met |
 | Conversion gain at typical (dB) | >= 18 | 23.89 |  |  | transistors | met |
 | Supply current at typical, drive cells included (mA) | <= 7 | 6.54 |  |  | transistors | met |
-| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.00 | 4.56 | 5.81 | estimate, load term from the model, OTA term with the running noise gain | met |
+| Input noise at 100 kHz (nV/rtHz) | <= 8 | 5.00 | 4.56 | 5.81 | estimate, load term from the model, OTA term with the running noise gain, quads' own 1/f left out | met |
 | Model gain against transistors (dB) | <= 1 | 0.573 | 0.389 | 0.527 | model and transistors | met |
 | Chopping attenuation at 100 Hz, pin mode (dB) | >= 10 | 31.64 to 31.80 | 31.80 to 31.83 | 31.62 to 31.78 | model, eps from transistors | met |
 | Chopping attenuation, stretch (dB) | >= 20 (stretch) | 31.67 | 31.83 | 31.62 | model | met, stretch |
