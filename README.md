@@ -63,9 +63,10 @@ comparator inputs straight and swapped, and applies the mean code.
 
 The datasheet, doc/datasheet.rst, is generated from the signoff runs by
 `make datasheet`. The committed one was written from the runs of the
-clean-clone CI run of 5d06eae, copied into build/signoff, from `make duty`
-run in the working tree at tt on the same circuits, and from the VDDC runs of
-`make crossings` (section 1.7).
+clean-clone CI run of 40155d1, copied into build/signoff with the GDS files
+that run drew, from `make duty` run at tt in the working tree on the circuits
+and benches of 6cc9010, and from the VDDC runs of `make crossings` in the
+same working tree (section 1.7). The circuits are those of 5d06eae.
 
 ## 1 Results
 
@@ -84,7 +85,10 @@ lo_drive and chop_drive included, schematic), computed by the model, or
 estimated. Every clock figure was taken with the bench's clock defects, their
 duty errors in the sense that adds to the drive cells' own (section 1.1).
 Offset figures span five fixed-seed mismatch samples at each corner, and
-loop, start-up and chop figures both temperature ends of each corner.
+loop, start-up and chop figures both temperature ends of each corner. The
+OTA gain row alone comes from the clean-clone CI run of 40155d1, whose
+ota_loop bench reads the OTA's gain in its TIA loading (below the table);
+every other row of that run reads as in the run of 5d06eae (section 1.5).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -95,7 +99,7 @@ loop, start-up and chop figures both temperature ends of each corner.
 | Model gain against transistors (dB) | <= 1 | 0.573 | 0.389 | 0.527 | model and transistors | met |
 | Chopping attenuation at 100 Hz, pin mode (dB) | >= 10 | 31.64 to 31.80 | 31.80 to 31.83 | 31.62 to 31.78 | model, eps from transistors | met |
 | Chopping attenuation, stretch (dB) | >= 20 (stretch) | 31.67 | 31.83 | 31.62 | model | met, stretch |
-| OTA gain in TIA loading (dB) | >= 60 | 76.83 to 81.12 | 77.09 to 81.61 | 76.44 to 80.98 | transistors | met |
+| OTA gain in TIA loading (dB) | >= 60 | 67.84 to 74.29 | 68.53 to 75.18 | 66.69 to 73.63 | transistors, loop gain over the feedback factor, run of 40155d1 | met |
 | TIA loop phase margin (deg) | >= 55 | 75.55 to 77.60 | 77.77 to 80.32 | 73.27 to 74.33 | transistors | met |
 | OTA CM loop phase margin (deg) | >= 55 | 60.84 to 62.24 | 62.98 to 64.09 | 57.95 to 59.83 | transistors | met |
 | Load CM loop phase margin (deg) | >= 55 | 62.97 to 68.31 | 58.09 to 65.90 | 68.13 to 71.42 | transistors | met |
@@ -125,11 +129,27 @@ loop, start-up and chop figures both temperature ends of each corner.
 | Chopper edges in 200 ns after a supply ramp and after CHSEL falls (project) | 47 to 51 |  | 49 and 49 |  | transistors | met |
 | Chopper duty there, from its steady value (%, project) | <= 0.5 |  | 0.0009 and 0.0005 |  | transistors | met |
 
-The drawn blocks alone (ota.toml and chop_load.toml, same run) show zero DRC
-errors, an LVS match, and their rows met on the merged extraction at every
-corner and temperature end: the OTA's open-loop gain at 10 Hz is 76.57 to
-81.68 dB (ota_open_loop, at least 60 dB) and the load's common-mode loop keeps
-57.51 to 73.86 degrees (load_loop, at least 55 degrees).
+The ota_loop bench breaks the TIA loop between the OTA's outputs and the
+feedback side, with the quads held, and reads the loop gain T at 10 Hz by
+voltage and current injection, and the feedback factor, the share of the
+feedback side's differential swing that reaches the OTA's inputs. The OTA's
+gain in its TIA loading, into Rf and the mixer's output, is T over the
+feedback factor. In the clean-clone CI run of 40155d1 T is 62.45 to 70.01 dB
+at tt, 63.12 to 70.98 dB at ss_cold and 60.95 to 69.19 dB at ff_hot, and the
+feedback factor 0.537 to 0.611, 0.536 to 0.616 and 0.516 to 0.600, lowest at
+85 C. The ratio of the OTA's output to its input on the OTA's side of the
+break holds the drop across the OTA's own output resistance, so it is the
+OTA's gain at its own outputs, unloaded: 76.83 to 81.12, 77.09 to 81.61 and
+76.44 to 80.98 dB in the same run, 0.06 to 0.31 dB below the OTA alone
+(ota_open_loop, next paragraph) at the same corner and temperature.
+Datasheet section 4.6 lists both readings at each corner.
+
+The drawn blocks alone (ota.toml and chop_load.toml, in the runs of 5d06eae
+and 40155d1 alike) show zero DRC errors, an LVS match, and their rows met on
+the merged extraction at every corner and temperature end: the OTA's open-loop
+gain at 10 Hz is 76.57 to 81.68 dB (ota_open_loop, at least 60 dB) and the
+load's common-mode loop keeps 57.51 to 73.86 degrees (load_loop, at least 55
+degrees).
 
 Four planted faults are caught in the same run:
 
@@ -383,6 +403,30 @@ bench's windows and starts, a start of each conversion phase from a measured
 rather than a modelled output, the drive bench's samples at tt and ff_hot,
 and the LO runs' length.
 
+Three later clean-clone runs, each alone on the machine, ran on slow days:
+9b8192f (the OTA gain read in its TIA loading), and 07d4413 and 40155d1, which
+raised time-outs only; 2b3dd68 raised three time-outs again after them and was
+not run. Each run exited 0, with northchop SIGNOFF OPEN on the same four
+pending rows, ota and chop_load SIGNOFF PASS, 4 of 4 planted faults caught and
+412 unit tests passed, and each printed the same values.csv for all three
+configurations. They took 61 min 41 s and 371.5 CPU-minutes, 60 min 47 s and
+363.1, and 68 min 20 s and 389.9, about 1.6 times the 231.2 CPU-minutes of
+c62e663 for the same benches. The CPU of each bench in those runs is given
+below; the time-outs in signoff/northchop.toml are at least four times the
+slowest run of the three.
+
+| Bench | Runs | 9b8192f CPU / longest (s) | 07d4413 CPU / longest (s) | 40155d1 CPU / longest (s) | c62e663 CPU (s) |
+|---|---|---|---|---|---|
+| offset | 15 | 9533 / 706 | 9390 / 674 | 9776 / 746 | 5793 |
+| conversion | 3 | 5172 / 2492 | 4922 / 2439 | 5382 / 2591 | 3085 |
+| startup (transient time) | 6 | 2259 / 440 | 2040 / 399 | 2271 / 438 | 1269 |
+| drive | 18 | 1217 / 144 | 1315 / 161 | 1371 / 165 | 984 |
+| chop | 9 | 1046 / 121 | 1064 / 129 | 1056 / 130 | 700 |
+| drive_modes_ci | 1 | 448 | 453 | 639 | 319 |
+| sar_flow | 1 | 158 | 198 | 191 | 122 |
+| sar_rtl | 1 | 26 | 32 | 32 | 20 |
+| trim_table | 3 | 18 / 10 | 22 / 10 | 19 / 9 | 12 |
+
 ### 1.6 Accuracy of the shorter runs
 
 Each channel transient starts near its running offset: the mean of the four
@@ -435,7 +479,10 @@ a further quarter (doc/failures/drive-cells-cpu.rst).
 ### 1.7 Runs outside CI
 
 The make targets below were run in the working tree on the circuits of
-5d06eae, each on the extracted core where the bench uses it.
+5d06eae, each on the extracted core where the bench uses it. `make duty` and
+the VDDC runs of `make crossings` were run again for the datasheet in the
+working tree on the circuits and benches of 6cc9010, and printed the same
+figures.
 
 `make duty` (tt) gives the datasheet's table of the chopping attenuation
 against the pins' duty error from -5 to +5%. In pin mode it peaks near -0.25%,
