@@ -12,6 +12,9 @@ import sys
 import measure
 from measure import MeasureError
 
+# the ota_loop deck's sweeps: voltage and current injection, feedback factor, unloaded ratio
+TIA_FILES = ("tia_tv", "tia_ti", "tia_beta", "unloaded")
+
 
 def read_complex(path):
     """(frequencies, values) of an ngspice wrdata file of one complex vector."""
@@ -52,20 +55,18 @@ def ota_gain(folder):
     the OTA's side of the break holds the drop across the OTA's own output
     resistance, so it is the OTA's gain at its own outputs, unloaded.
     """
-    frequencies, tv = read_complex(folder / "tia_tv.dat")
-    for name in ("tia_ti", "tia_beta", "unloaded"):
-        again, _ = read_complex(folder / f"{name}.dat")
-        if again[0] != frequencies[0]:
-            raise MeasureError(f"{name}.dat starts at {again[0]:g} Hz, tia_tv.dat at {frequencies[0]:g} Hz")
-    _, ti = read_complex(folder / "tia_ti.dat")
-    _, beta = read_complex(folder / "tia_beta.dat")
-    _, unloaded = read_complex(folder / "unloaded.dat")
-    loop_gain = measure.middlebrook(tv[0], ti[0])
+    sweeps = {name: read_complex(folder / f"{name}.dat") for name in TIA_FILES}
+    start = sweeps["tia_tv"][0][0]
+    for name, (frequencies, _) in sweeps.items():
+        if frequencies[0] != start:
+            raise MeasureError(f"{name}.dat starts at {frequencies[0]:g} Hz, tia_tv.dat at {start:g} Hz")
+    tv, ti, beta, unloaded = (sweeps[name][1][0] for name in TIA_FILES)
+    loop_gain = measure.middlebrook(tv, ti)
     if loop_gain.real <= 0:
-        raise MeasureError(f"the TIA loop gain at {frequencies[0]:g} Hz is not positive: {loop_gain:g}")
-    if not 0 < abs(beta[0]) < 1:
-        raise MeasureError(f"the feedback factor at {frequencies[0]:g} Hz is {abs(beta[0]):g}, outside 0 to 1")
-    return abs(loop_gain), abs(beta[0]), abs(loop_gain) / abs(beta[0]), abs(unloaded[0])
+        raise MeasureError(f"the TIA loop gain at {start:g} Hz is not positive: {loop_gain:g}")
+    if not 0 < abs(beta) < 1:
+        raise MeasureError(f"the feedback factor at {start:g} Hz is {abs(beta):g}, outside 0 to 1")
+    return abs(loop_gain), abs(beta), abs(loop_gain) / abs(beta), abs(unloaded)
 
 
 def main(arguments):
