@@ -134,7 +134,8 @@ feedback side, with the quads held, and reads the loop gain T at 10 Hz by
 voltage and current injection, and the feedback factor, the share of the
 feedback side's differential swing that reaches the OTA's inputs. The OTA's
 gain in its TIA loading, into Rf and the mixer's output, is T over the
-feedback factor. In the clean-clone CI run of 40155d1 T is 62.45 to 70.01 dB
+feedback factor. In the clean-clone CI run of 40155d1 (extracted ota and
+chop_load, the other blocks schematic) T is 62.45 to 70.01 dB
 at tt, 63.12 to 70.98 dB at ss_cold and 60.95 to 69.19 dB at ff_hot, and the
 feedback factor 0.537 to 0.611, 0.536 to 0.616 and 0.516 to 0.600, lowest at
 85 C. The ratio of the OTA's output to its input on the OTA's side of the
